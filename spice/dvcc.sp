@@ -1,0 +1,80 @@
+.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib vdd vss
+
+* bias from ib (20 uA in)
+xmb0 ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
+xmb1 vbp ib vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the pmos reference
+xmb2 vbp vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um finger at 10 uA, the unit of every pmos mirror
+
+* cascode bias
+xmb3 vcn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmb4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=1.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak diode puts vcn one vdsat above the cascoded gates
+xmb5 vcp ib vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmb6 vcp vcp vdd vdd sg13_hv_pmos w=1u l=1.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode for vcp
+
+* input pairs (y1, xs) and (ref, y2)
+xmt1 tail1 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=4.08p ad=3.04p ps=24.12u pd=19.04u $ 80 uA tail
+xmt2 tail2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=4.08p ad=3.04p ps=24.12u pd=19.04u $ 80 uA tail
+xrs1a tail1 s1a vss rppd w=2u l=7.5u b=0 $ 1 kohm legs widen the linear range of the u1 pairs
+xrs1b tail1 s1b vss rppd w=2u l=7.5u b=0
+xrs2a tail2 s2a vss rppd w=2u l=7.5u b=0
+xrs2b tail2 s2b vss rppd w=2u l=7.5u b=0
+xmy1 fold_n y1 s1a tail1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ moderate inversion at 40 uA for noise
+xmxs fold_p xs s1b tail1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmref fold_n ref s2a tail2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* folded cascode
+xmsp fold_p ib vss vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u $ 120 uA, 40 uA left for the cascode
+xmsn fold_n ib vss vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u
+xmcp mirror vcn fold_p vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmcn gn vcn fold_n vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmtp top_p mirror vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ short for a fast mirror pole, gp lags gn otherwise
+xmtn top_n mirror vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtpc mirror vcp top_p vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtnc gp vcp top_n vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* class-ab control
+xmfn gp vfn gn vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA each side of the floating source
+xmfp gn vfp gp vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmb7 vfn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmfnr vfn vfn stack_n vss sg13_hv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ half of mfn at half current
+xmxnr stack_n stack_n vss vss sg13_hv_nmos w=1.2u l=0.5u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ one fifth of mxn sets 50 uA quiescent
+xmb8 vfp ib vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmfpr vfp vfp stack_p vdd sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmxpr stack_p stack_p vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ one fifth of mxp
+
+* compensation
+xcgn gn vss cap_cmim w=10u l=10u $ dominant pole, tracks rppd and cmim like the filter
+xcgp vdd gp cap_cmim w=10u l=10u
+
+* x stage
+xmxp xp_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 50 uA quiescent, small to keep gp light
+xmxpc x vcp xp_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmxnc x vcn xn_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmxn xn_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* z+ replicas
+xmz1p z1p_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ exact replica of the x stage
+xmz1pc zp1 vcp z1p_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmz1nc zp1 vcn z1n_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmz1n z1n_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmz2p z2p_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmz2pc zp2 vcp z2p_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmz2nc zp2 vcn z2n_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmz2n z2n_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* z- through mirrors
+xmz3p z3p_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmz3pc sink_d vcp z3p_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmz3nc source_d vcn z3n_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmz3n z3n_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xmqnd qn_d sink_d vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ l=2u keeps flicker noise low
+xmqndc sink_d vcn qn_d vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmqno qn_o sink_d vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmqnoc zn vcn qn_o vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmqpd qp_d source_d vdd vdd sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmqpdc source_d vcp qp_d vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmqpo qp_o source_d vdd vdd sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmqpoc zn vcp qp_o vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+.ends dvcc
