@@ -1,14 +1,18 @@
 .subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib vdd vss
 
 * bias from ib (20 uA in)
-xmb0 ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
-xmb1 vbp ib vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the pmos reference
+xmb0 ib ib b0_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
+xrb0 b0_deg vss vss rppd w=1u l=57.5u b=0 $ 15 kohm, 0.3 v of degeneration in every nmos current source
+xmb1 vbp ib b1_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the pmos reference
+xrb1 b1_deg vss vss rppd w=1u l=115u b=0
 xmb2 vbp vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um finger at 10 uA, the unit of every pmos mirror
 
 * cascode bias
-xmb3 vcn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmb3 vcf vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xrcf vcf vcn vss rppd w=0.5u l=58u b=0 $ 30 kohm lifts the folding cascodes 0.3 v above vcn
 xmb4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=1.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak diode puts vcn one vdsat above the cascoded gates
-xmb5 vcp ib vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmb5 vcp ib b5_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xrb5 b5_deg vss vss rppd w=1u l=115u b=0
 xmb6 vcp vcp vdd vdd sg13_hv_pmos w=1u l=1.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode for vcp
 
 * input pairs (y1, xs) and (ref, y2)
@@ -24,10 +28,12 @@ xmref fold_n ref s2a tail2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.
 xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * folded cascode
-xmsp fold_p ib vss vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u $ 120 uA, 40 uA left for the cascode
-xmsn fold_n ib vss vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u
-xmcp mirror vcn fold_p vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmcn gn vcn fold_n vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmsp fold_p ib sp_deg vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u $ 120 uA, 40 uA left for the cascode
+xrsp sp_deg vss vss rppd w=2u l=19.1u b=0 $ 2.5 kohm cuts the sink noise, the largest in the filter
+xmsn fold_n ib sn_deg vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u
+xrsn sn_deg vss vss rppd w=2u l=19.1u b=0
+xmcp mirror vcf fold_p vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmcn gn vcf fold_n vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmtp top_p mirror vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ short for a fast mirror pole, gp lags gn otherwise
 xmtn top_n mirror vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmtpc mirror vcp top_p vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
@@ -39,13 +45,16 @@ xmfp gn vfp gp vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 xmb7 vfn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
 xmfnr vfn vfn stack_n vss sg13_hv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ half of mfn at half current
 xmxnr stack_n stack_n vss vss sg13_hv_nmos w=1.2u l=0.5u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ one fifth of mxn sets 50 uA quiescent
-xmb8 vfp ib vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmb8 vfp ib b8_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xrb8 b8_deg vss vss rppd w=1u l=115u b=0
 xmfpr vfp vfp stack_p vdd sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmxpr stack_p stack_p vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ one fifth of mxp
 
 * compensation
-xcgn gn vss cap_cmim w=10u l=10u $ dominant pole, tracks rppd and cmim like the filter
-xcgp vdd gp cap_cmim w=10u l=10u
+xcgn gn_comp vss cap_cmim w=8u l=8u $ dominant pole, tracks rppd and cmim like the filter
+xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ 6.3 kohm puts a zero near 260 mhz, for margin at the x-loop crossing
+xcgp vdd gp_comp cap_cmim w=8u l=8u
+xrgp gp gp_comp vss rppd w=1u l=24u b=0
 
 * x stage
 xmxp xp_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 50 uA quiescent, small to keep gp light

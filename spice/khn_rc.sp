@@ -7,8 +7,8 @@ xr3 x2 vag vss rppd w=2u l=31.3u b=0 $ 4.1 kohm
 xr4 x3 vag vss rppd w=2u l=31.3u b=0 $ 4.1 kohm
 
 * integrating capacitors
-xc1 c1 vag cap_cmim w=28.7u l=28.7u $ 1.24 pf, passive q 0.57 leaves room for the conveyors' excess phase
-xc2 c2 vag cap_cmim w=50.1u l=50.1u $ 3.77 pf, passive f0 18.1 mhz, 19.1 mhz measured with the conveyors
+xc1 c1 vag cap_cmim w=27.8u l=27.8u $ 1.16 pf, passive q 0.57 leaves room for the conveyors' excess phase
+xc2 c2 vag cap_cmim w=48.5u l=48.5u $ 3.54 pf, passive f0 19.1 mhz
 
 * analog ground decoupling
 xcvag1 vag vss cap_cmim w=70.7u l=70.7u $ four 7.5 pf units, 30 pf makes the buffer's output pole dominant

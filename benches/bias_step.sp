@@ -1,0 +1,57 @@
+kaglif lp corner against bias current steps of -20% and +20%
+.include ../spice/kaglif_core.sp
+.include ../spice/kaglif.sp
+.param bias_scale=1
+
+vdd vdd 0 {vdd}
+xdut iin ilp ibp ihp vag vdd 0 kaglif scale={bias_scale}
+
+* dac model
+vdac dac_ref 0 1.2
+idac dac_ref iin dc 0 ac 1
+rdac iin dac_ref 200k noisy=0
+cdac iin 0 0.3p
+
+* next-stage loads
+vmlp ilp lp_load 0
+rlp lp_load lp_ref 1k noisy=0
+clp lp_load 0 0.5p
+vlp lp_ref 0 1.2
+rbp ibp bp_ref 1k noisy=0
+cbp ibp 0 0.5p
+vbp bp_ref 0 1.2
+rhp ihp hp_ref 1k noisy=0
+chp ihp 0 0.5p
+vhp hp_ref 0 1.2
+
+.control
+set shift_pct = 999
+set nominal = 0
+set worst = 0
+foreach scale 1 0.8 1.2
+  alterparam bias_scale = $scale
+  reset
+  ac dec 200 1meg 100meg
+  let lp_db = db(i(vmlp))
+  meas ac gain_low find lp_db at=1e6
+  let lp_3db = gain_low - 3
+  let f3db = 0
+  meas ac f3db when lp_db=lp_3db fall=1
+  let f3db_mhz = f3db/1e6
+  echo "f3db_{$scale}_mhz = $&f3db_mhz"
+  if $nominal eq 0
+    set nominal = "$&f3db_mhz"
+  else
+    let shift = abs(f3db_mhz/$nominal - 1)*100
+    let worst = $worst
+    if shift gt worst
+      set worst = "$&shift"
+    end
+  end
+end
+if $nominal gt 0
+  set shift_pct = $worst
+end
+echo "shift_pct = $shift_pct"
+.endc
+.end

@@ -1,0 +1,103 @@
+kaglif loop gains of the three x ports and the analog-ground buffer, in the filter
+.include ../spice/kaglif_core.sp
+.include ../spice/kaglif.sp
+.param loop=1
+
+vdd vdd 0 {vdd}
+
+* the filter as in kaglif and kaglif_core, with each sense pin reached through a break source
+xbias vdd 0 ib1 ib2 ib3 ib4 vref bias
+xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
+vbreak_vag vag vag_sense dc 0 ac {loop==4}
+xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 vdd 0 dvcc
+xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 vdd 0 dvcc
+xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 vdd 0 dvcc
+vbreak_x1 x1 x1_sense dc 0 ac {loop==1}
+vbreak_x2 x2 x2_sense dc 0 ac {loop==2}
+vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
+xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
+cw_a iin 0 40f
+cw_c1 c1 0 25f
+cw_c2 c2 0 25f
+cw_x1 x1 0 20f
+cw_x2 x2 0 20f
+cw_x3 x3 0 20f
+cw_vag vag 0 100f
+cw_ib1 ib1 0 30f
+cw_ib2 ib2 0 30f
+cw_ib3 ib3 0 30f
+cw_ib4 ib4 0 30f
+cw_vref vref 0 20f
+
+* dac model
+vdac dac_ref 0 1.2
+rdac iin dac_ref 200k noisy=0
+cdac iin 0 0.3p
+
+* next-stage loads
+rlp ilp lp_ref 1k noisy=0
+clp ilp 0 0.5p
+vlp lp_ref 0 1.2
+rbp ibp bp_ref 1k noisy=0
+cbp ibp 0 0.5p
+vbp bp_ref 0 1.2
+rhp ihp hp_ref 1k noisy=0
+chp ihp 0 0.5p
+vhp hp_ref 0 1.2
+
+.control
+foreach index 1 2 3 4
+  alterparam loop = $index
+  if $index eq 1
+    set name = x1
+  end
+  if $index eq 2
+    set name = x2
+  end
+  if $index eq 3
+    set name = x3
+  end
+  if $index eq 4
+    set name = vag
+  end
+  reset
+  ac dec 40 1k 5g
+  let gain = -v($name)/v({$name}_sense)
+  let gain_db = db(gain)
+  let phase = 180/pi*cph(gain)
+  let frequency = real(frequency)
+
+* the margin is the smallest over every 0 db crossing, rising ones too
+  let margin = 999
+  let unity = 0
+  let falling = 0
+  let n = length(gain_db)
+  let i = 1
+  while i < n
+    let before = gain_db[i-1]
+    let after = gain_db[i]
+    if ((before ge 0) & (after lt 0)) | ((before lt 0) & (after ge 0))
+      let share = before/(before - after)
+      let crossing_phase = phase[i-1] + share*(phase[i] - phase[i-1])
+      let wrapped = crossing_phase - 360*floor((crossing_phase + 180)/360)
+      let candidate = 180 - abs(wrapped)
+      if candidate lt margin
+        let margin = candidate
+      end
+      if before ge 0
+        let falling = falling + 1
+        let unity = frequency[i-1] + share*(frequency[i] - frequency[i-1])
+      end
+    end
+    let i = i + 1
+  end
+  if falling eq 0
+    let margin = -999
+  end
+  let unity_mhz = unity/1e6
+  echo "pm_{$name}_deg = $&margin"
+  echo "ugf_{$name}_mhz = $&unity_mhz"
+  echo "falling_crossings_{$name} = $&falling"
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+kaglif start-up from a discharged circuit on supply ramps of 1 us and 100 us
+.include ../spice/kaglif_core.sp
+.include ../spice/kaglif.sp
+.param ramp=1u start=vdd
+
+* the ramp starts at full supply for the operating point, because a failed one falls back to a
+* transient operating point from the time-zero value of the source
+vdd vdd 0 dc {vdd} pwl(0 {start} {ramp} {vdd})
+xdut iin ilp ibp ihp vag vdd 0 kaglif
+
+* dac model
+vdac dac_ref 0 1.2
+rdac iin dac_ref 200k noisy=0
+cdac iin 0 0.3p
+
+* next-stage loads
+rlp ilp lp_ref 1k noisy=0
+clp ilp 0 0.5p
+vlp lp_ref 0 1.2
+rbp ibp bp_ref 1k noisy=0
+cbp ibp 0 0.5p
+vbp bp_ref 0 1.2
+rhp ihp hp_ref 1k noisy=0
+chp ihp 0 0.5p
+vhp hp_ref 0 1.2
+
+.control
+* values cross plots as shell variables, because vectors stay in their own plot
+set settle_us = 999
+set worst = 0
+set working = 1
+
+* final values come from an operating point at full supply, checked against the design window
+op
+* the bias core current shows as the drop across its 5.85 kohm source resistor
+let core_ua = v(xdut.xbias.s2)/5850*1e6
+let vag_error = abs(v(vag)/(0.4*v(vdd)) - 1)
+echo "bias_core_ua = $&core_ua"
+echo "vag_op_v = $&v(vag)"
+if (core_ua lt 10) | (core_ua gt 40) | (vag_error gt 0.05)
+  set working = 0
+end
+set bias_final = "$&v(xdut.xbias.s2)"
+set vag_final = "$&v(vag)"
+
+alterparam start = 0
+foreach ramp_time 1u 100u
+  alterparam ramp = $ramp_time
+  reset
+  let ramp_end = $ramp_time
+  let stop_time = ramp_end + 20u
+  tran 10n $&stop_time uic
+  let ramp_end = $ramp_time
+  let bias_out = abs(v(xdut.xbias.s2)/$bias_final - 1) gt 0.05
+  let vag_out = abs(v(vag)/$vag_final - 1) gt 0.05
+  let last_out = vecmax((bias_out | vag_out)*time)
+  let n = length(time)
+  let settle = (last_out - ramp_end)*1e6
+  if settle lt 0
+    let settle = 0
+  end
+  if (bias_out[n-1] gt 0) | (vag_out[n-1] gt 0)
+    let settle = 999
+  end
+  echo "settle_{$ramp_time}_us = $&settle"
+  let worst = $worst
+  if settle gt worst
+    set worst = "$&settle"
+  end
+end
+
+if $working gt 0
+  set settle_us = $worst
+end
+echo "settle_us = $settle_us"
+.endc
+.end

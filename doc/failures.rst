@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures come from ngspice runs at the typical corner unless a corner is named.
+
+Conveyor
+--------
+
+X loop with positive feedback
+   The first conveyor netlist put the XS device on the folding node of the gn side. A rise of XS then pulled gn and gp down and raised X, so the loop was positive. The XS and Y2 devices now share the folding node that feeds the PMOS mirror into gp, and Y1 and REF the node that feeds gn.
+
+Current sources off their ratios
+   Tails gave 101 uA instead of 80 uA and the folding sinks 104 uA instead of 120 uA, so the folded branches were nearly starved (2.3 uA) and the class-AB stage idled at 137 uA. Fingers of different widths in the reference and the copies see different narrow-width shifts. Every NMOS and PMOS current source is now built from the 2 um, 1 um long finger of its reference, which gave 27 to 34 uA in the folded branches and 51 to 61 uA in the X stage.
+
+Slow gp side
+   With 1 um long PMOS mirror devices and 16 um PMOS output devices, gp lagged gn by 60 degrees at 240 MHz and the X loop reached 57 degrees of margin at only 135 MHz. The mirror was shortened to 0.5 um and the PMOS X and Z devices reduced to 10 um by 0.4 um, which raised the loop to 158 MHz with 62 degrees (block bench, 4.1 kOhm load).
+
+Miller compensation tried
+   Miller capacitors from X to gn and gp gave less margin than capacitors from gn and gp to the rails at the same unity-gain frequency (49 degrees at 172 MHz), because the gp path stays inside the Miller loop. The grounded capacitors were kept.
+
+Noise of the folding sinks
+   The first noise run gave 82 to 102 nA against the limit of 60 nA. The six 120 uA folding sinks were the largest contributors (23 to 26 nA each at tt, -40 C, 3.0 V). They now have 2.5 kOhm rppd degeneration, with matched degeneration in every NMOS source and a separate 0.3 V higher bias for the folding cascodes. The noise fell to 72 to 89 nA. The X-stage and Z NMOS devices (16 to 18 nA each) are now the largest, so the row is still open.
+
+Filter
+------
+
+Summer slower than the integrators
+   With R2 = 1.85 kOhm the U1 X loop ran at 70 MHz against 135 MHz for U2 and U3, because its loop gain is proportional to the load resistor. U1 alone moved the corner by 3.4 % for a 20 % bias step. R2 is now 4.1 kOhm like the other resistors, and Q is set by C1/C2 instead (1.24 pF and 3.77 pF). The largest shift fell from 3.6 % to 2.9 % at the same corner frequency, then rose to 3.6 % again after the passives were re-centred to 18.7 MHz and the folding sinks degenerated. The row is open.
+
+Corner and peaking after the first run
+   The first ac run with equal 3 pF capacitors and R2 = 1.85 kOhm gave a 26.5 MHz corner and 2 dB of peaking. The conveyors' excess phase raised Q from 0.67 to about 0.9. The passive Q is now 0.57 and the passive f0 18.0 MHz, which gave 18.4 to 18.9 MHz with 0.2 dB of peaking at tt.
+
+Second-harmonic distortion
+   THD at 100 uA peak and 2 MHz is -36 to -44 dBc at tt against -46 dBc, and it is mostly the second harmonic. The distortion is already present in V(C2), so it arises in U1, U2 or the analog ground, not in U3's output copy. The cause is not found yet, and the row is open.
+
+Bias
+----
+
+Output currents off their scale
+   With 6 um PMOS output fingers, scale values of 0.8 and 1.2 gave 0.804 and 1.196, because the narrow-width shift changes when the finger width follows scale. Single 48 um fingers bring the error to 0.02 %.
+
+Core current moving with the supply
+   The core current moved 2.2 % from 3.0 to 3.6 V, because the drain of the K=4 device followed vdd. Matched NMOS cascodes on both core devices bring this to 0.02 %.
+
+Start-up standing current
+   The first start-up pull-up drew 2.3 uA at all times. It was lengthened to 50 um (0.9 uA), and the sense device widened to keep a margin of four over it.
+
+Analog-ground buffer
+--------------------
+
+Quiescent current
+   With 0.45 um input devices, the main device at 1.9 V of drain ran 67 % above its replica, and the buffer drew 276 uA with a 1.5x spread over corners. 1 um long, 40 um wide devices bring it to 218 uA with a 1.19x spread.
+
+Offset
+   Channel-length modulation in the 0.45 um NMOS output mirror gave -4.7 mV of offset. A 1 um mirror gives -1.8 mV.
+
+Internal oscillation
+   The flipped-follower loops oscillated at 190 MHz and moved VAG by 8 mV. A 0.38 pF cap_cmim with 5.3 kOhm of rppd at each replica drain compensates them.
