@@ -10,6 +10,7 @@ sim:
 
 tcl-tests:
 	tclsh tests/thd.test
+	tclsh tests/noise_rank.test
 
 signoff:
 	signoff run $(CONFIG)
