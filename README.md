@@ -64,7 +64,7 @@ Two commands do all the work on a machine that has the tools below:
 
 `make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages.
 
-The project needs `signoff`, the sign-off command of this design environment, together with ngspice, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. While rows of the specification are still pending, as now, the run ends SIGNOFF FAIL for the binding rows that are not met.
+The project needs `signoff`, the sign-off command of this design environment, together with ngspice, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
 ## Architecture
 
