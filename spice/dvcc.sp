@@ -9,11 +9,11 @@ xmb2 vbp vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 
 * cascode bias
 xmb3 vcf vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
-xrcf vcf vcn vss rppd w=0.5u l=58u b=0 $ 30 kohm lifts the folding cascodes 0.3 v above vcn
-xmb4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=1.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak diode puts vcn one vdsat above the cascoded gates
+xrcf vcf vcn vss rppd w=0.5u l=25u b=0 $ 13 kohm lifts the folding cascodes 0.13 v above vcn
+xmb4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=2.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak diode sets vcn so the x and z devices stay saturated at 150 uA peak
 xmb5 vcp ib b5_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
 xrb5 b5_deg vss vss rppd w=1u l=115u b=0
-xmb6 vcp vcp vdd vdd sg13_hv_pmos w=1u l=1.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode for vcp
+xmb6 vcp vcp vdd vdd sg13_hv_pmos w=1u l=2.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode for vcp, the same margin on the pmos side
 
 * input pairs (y1, xs) and (ref, y2)
 xmt1 tail1 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=4.08p ad=3.04p ps=24.12u pd=19.04u $ 80 uA tail
