@@ -20,7 +20,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D1
      - The corner rises above 26 MHz at fast devices, bcs passives and -40 C, because conveyor lag and the node-A pole raise Q and the corner by 15 to 30 %.
      - serious
-     - The passives were re-centred from the first ac run with the DAC model (passive f0 18.0 MHz, passive Q 0.57), and the conveyor compensation uses cap_cmim against a gm that tracks rppd, so the active shift follows the passives over corners.
+     - The passives were re-centred from the first ac run with the DAC model (passive f0 19.1 MHz, passive Q 0.57), and the conveyor compensation uses cap_cmim against a gm that tracks rppd, so the active shift follows the passives over corners.
      - corner row at every corner and combination. The crossings run (fast devices with bcs passives cold, slow devices with wcs passives hot) is a later run.
    * - D2
      - A static conveyor model misses the transistor corner by 12 to 16 %, because it can only lower the corner.
@@ -50,7 +50,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D7
      - With input pairs in weak inversion the X-loop bandwidth scales with current and a 20 % bias step moves the corner 2.6 to 4 %.
      - serious
-     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators. The row is not met yet (see the README).
+     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.7 %.
      - corner_bias_step row
    * - D8
      - U1's pairs carry all of V(C1) as a differential voltage, 0.29 to 0.39 V at f0, where an undegenerated pair steers fully at 0.14 V.

@@ -25,13 +25,13 @@ Filter
 ------
 
 Summer slower than the integrators
-   With R2 = 1.85 kOhm the U1 X loop ran at 70 MHz against 135 MHz for U2 and U3, because its loop gain is proportional to the load resistor. U1 alone moved the corner by 3.4 % for a 20 % bias step. R2 is now 4.1 kOhm like the other resistors, and Q is set by C1/C2 instead (1.24 pF and 3.77 pF). The largest shift fell from 3.6 % to 2.9 % at the same corner frequency, then rose to 3.6 % again after the passives were re-centred to 18.7 MHz and the folding sinks degenerated. The row is open.
+   With R2 = 1.85 kOhm the U1 X loop ran at 70 MHz against 135 MHz for U2 and U3, because its loop gain is proportional to the load resistor. U1 alone moved the corner by 3.4 % for a 20 % bias step. R2 is now 4.1 kOhm like the other resistors, and Q is set by C1/C2 instead. The largest shift fell from 3.6 % to 2.9 % at a 23 MHz corner. After the passives were re-centred it was 3.6 %, after a compensation zero (4.2 to 6.3 kOhm of rppd in series with smaller capacitors) 3.1 %, and after the cascode biases were raised (see the next entry) 2.7 % at tt, which meets the row.
 
 Corner and peaking after the first run
-   The first ac run with equal 3 pF capacitors and R2 = 1.85 kOhm gave a 26.5 MHz corner and 2 dB of peaking. The conveyors' excess phase raised Q from 0.67 to about 0.9. The passive Q is now 0.57 and the passive f0 18.0 MHz, which gave 18.4 to 18.9 MHz with 0.2 dB of peaking at tt.
+   The first ac run with equal 3 pF capacitors and R2 = 1.85 kOhm gave a 26.5 MHz corner and 2 dB of peaking. The conveyors' excess phase raised Q from 0.67 to about 0.9. The passive Q is now 0.57 and the passive f0 19.1 MHz (1.16 pF and 3.54 pF), which gives a corner of 18.9 to 19.1 MHz with about 0.2 dB of peaking at tt.
 
 Second-harmonic distortion
-   THD at 100 uA peak and 2 MHz is -36 to -44 dBc at tt against -46 dBc, and it is mostly the second harmonic. The distortion is already present in V(C2), so it arises in U1, U2 or the analog ground, not in U3's output copy. The cause is not found yet, and the row is open.
+   THD at 100 uA peak and 2 MHz was -34.5 to -46.4 dBc against -46 dBc, mostly the second harmonic, worst at slow, -40 C and 3.6 V. The distortion was present on C2, so it came from U3's Z- copy that closes the loop at node A. A single conveyor driving 100 uA peak into 4.1 kOhm showed the cause: the X current itself was clean to -50 dBc, while Z+ reached only -40 dBc and Z- -34 dBc. At the 112 uA peak of a class-AB half the bottom X and Z devices entered triode (0.30 V of drain voltage against 0.33 V of saturation voltage), so their cascodes no longer held the drain voltages of the copies equal to that of the X stage. The NMOS and PMOS cascode biases were raised by about 0.15 V each, with the folding cascodes kept where they were. The single conveyor then gave -58, -48 and -41 dBc, and the filter -41.9 dBc at the worst corner. Wider Z- mirror devices and longer Z- cascodes did not help (-41 and -33 dBc). The remaining second harmonic is in the Z- copy, and the row is open.
 
 Bias
 ----

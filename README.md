@@ -33,27 +33,27 @@ Every figure below comes from one run of `signoff run signoff/kaglif.toml` on th
 
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
-| function_pass_tt (2 MHz tone, 3.3 V, 27 C) | -0.12 dB | -0.12 dB | at least -3 dB | met |
-| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 34.0 dB | 34.0 dB | at least 20 dB | met |
-| function_pass | -0.25 to -0.07 dB | -0.31 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
-| function_reject | 33.8 to 34.5 dB | 28.9 dB, fast, -40 C, 3.0 V | at least 20 dB | met |
-| corner | 19.0 to 19.6 MHz | 15.6 MHz (slow, 85 C, 3.0 V) to 24.4 MHz (fast, -40 C, 3.6 V) | 14 to 26 MHz | met |
-| corner_bias_step | 3.07 % | 3.07 % | at most 3 % | pending |
-| gain (1 MHz) | -0.20 to -0.08 dB | -0.25 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
-| noise (1 kHz to 20 MHz, .noise) | 71 to 88 nA rms | 94.7 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
-| thd (100 uA peak, 2 MHz) | -44.5 to -36.3 dBc | -34.5 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
-| pm_x1 | 62.6 to 64.4 deg | 58.3 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
-| pm_x2 | 59.5 to 59.7 deg | 58.3 deg, fast, -40 C, 3.0 V | at least 55 deg | met |
-| pm_x3 | 60.5 to 61.3 deg | 59.5 deg, fast, -40 C, 3.0 V | at least 55 deg | met |
+| function_pass_tt (2 MHz tone, 3.3 V, 27 C) | -0.04 dB | -0.04 dB | at least -3 dB | met |
+| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 33.1 dB | 33.1 dB | at least 20 dB | met |
+| function_pass | -0.07 to -0.03 dB | -0.09 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
+| function_reject | 33.0 to 33.7 dB | 28.6 dB, fast, -40 C, 3.0 V | at least 20 dB | met |
+| corner | 18.9 to 19.1 MHz | 15.4 MHz (slow, 85 C, 3.6 V) to 23.9 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
+| corner_bias_step (3.3 V, 27 C) | 2.66 % | 2.66 % | at most 3 % | met |
+| gain (1 MHz) | -0.07 to -0.04 dB | -0.08 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
+| noise (1 kHz to 20 MHz, .noise) | 73 to 91 nA rms | 97.7 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
+| thd (100 uA peak, 2 MHz) | -48.9 to -44.9 dBc | -41.9 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
+| pm_x1 | 60.2 to 64.2 deg | 56.0 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
+| pm_x2 | 59.9 to 60.3 deg | 58.8 deg, fast, -40 C, 3.0 V | at least 55 deg | met |
+| pm_x3 | 60.8 to 62.3 deg | 59.9 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
 | pm_vag | 74.8 to 75.3 deg | 73.6 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
-| startup (1 us and 100 us ramps) | 0.26 to 0.47 us | 0.57 us, slow, 85 C, 3.0 V | at most 10 us | met |
-| power (3.3 V, 27 C) | 6.92 mW | 6.92 mW | at most 9 mW | met |
-| offset_sigma (stretch, 20 samples) | 6.97 uA | 6.97 uA | at most 2 uA | missed, gates nothing |
-| noise_stretch | 71 to 88 nA rms | 94.7 nA rms | at most 40 nA rms | missed, gates nothing |
-| thd_stretch | -44.5 to -36.3 dBc | -34.5 dBc | at most -55 dBc | missed, gates nothing |
+| startup (1 us and 100 us ramps) | 0.26 to 0.47 us | 0.57 us, slow, -40 C, 3.0 V | at most 10 us | met |
+| power (3.3 V, 27 C) | 7.03 mW | 7.03 mW | at most 9 mW | met |
+| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 7.41 uA | 7.41 uA | at most 2 uA | missed, gates nothing |
+| noise_stretch | 73 to 91 nA rms | 97.7 nA rms | at most 40 nA rms | missed, gates nothing |
+| thd_stretch | -48.9 to -44.9 dBc | -41.9 dBc | at most -55 dBc | missed, gates nothing |
 | model_corner | | | at most 3 % | pending, the model is not built yet |
 
-The ac testbench also prints the BP and HP responses at f0, and the noise testbench its three largest contributors and the two rppd resistors R1 and R2, which shows that the rppd resistors make noise in .noise.
+At tt, -40 C and 3.0 V the ac testbench gives f0 = 17.5 MHz from the BP edges, BP at f0 of 1.9 dB and HP at f0 of -3.4 dB, with 0.14 dB of LP peaking. The three largest noise contributors there are the Z+ replica and X-stage NMOS devices of U2 and the Z+ replica NMOS of U3 (19.4 to 19.6 nA each), and R1 and R2 contribute 11.1 and 11.4 nA, which shows that the rppd resistors make noise in .noise.
 
 ## Use
 
