@@ -1,6 +1,5 @@
 kaglif loop gains of the three x ports and the analog-ground buffer, in the filter
-.include ../spice/kaglif_core.sp
-.include ../spice/kaglif.sp
+.include fixture.sp
 .param loop=1
 
 vdd vdd 0 {vdd}
@@ -28,22 +27,6 @@ cw_ib2 ib2 0 30f
 cw_ib3 ib3 0 30f
 cw_ib4 ib4 0 30f
 cw_vref vref 0 20f
-
-* dac model
-vdac dac_ref 0 1.2
-rdac iin dac_ref 200k noisy=0
-cdac iin 0 0.3p
-
-* next-stage loads
-rlp ilp lp_ref 1k noisy=0
-clp ilp 0 0.5p
-vlp lp_ref 0 1.2
-rbp ibp bp_ref 1k noisy=0
-cbp ibp 0 0.5p
-vbp bp_ref 0 1.2
-rhp ihp hp_ref 1k noisy=0
-chp ihp 0 0.5p
-vhp hp_ref 0 1.2
 
 .control
 foreach index 1 2 3 4

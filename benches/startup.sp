@@ -1,28 +1,13 @@
 kaglif start-up from a discharged circuit on supply ramps of 1 us and 100 us
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
+.include fixture.sp
 .param ramp=1u start=vdd
 
 * the ramp starts at full supply for the operating point, because a failed one falls back to a
 * transient operating point from the time-zero value of the source
 vdd vdd 0 dc {vdd} pwl(0 {start} {ramp} {vdd})
 xdut iin ilp ibp ihp vag vdd 0 kaglif
-
-* dac model
-vdac dac_ref 0 1.2
-rdac iin dac_ref 200k noisy=0
-cdac iin 0 0.3p
-
-* next-stage loads
-rlp ilp lp_ref 1k noisy=0
-clp ilp 0 0.5p
-vlp lp_ref 0 1.2
-rbp ibp bp_ref 1k noisy=0
-cbp ibp 0 0.5p
-vbp bp_ref 0 1.2
-rhp ihp hp_ref 1k noisy=0
-chp ihp 0 0.5p
-vhp hp_ref 0 1.2
 
 .control
 * values cross plots as shell variables, because vectors stay in their own plot

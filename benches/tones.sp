@@ -1,29 +1,15 @@
 kaglif two-tone transient, 2 mhz passed and 100 mhz rejected
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
+.include fixture.sp
 .param tone=50u
 
 vdd vdd 0 {vdd}
 xdut iin ilp ibp ihp vag vdd 0 kaglif
 
-* dac model with both tones
-vdac dac_ref 0 1.2
+* dac signal
 ipass dac_ref iin dc 0 sin(0 {tone} 2meg)
 ireject dac_ref iin dc 0 sin(0 {tone} 100meg)
-rdac iin dac_ref 200k noisy=0
-cdac iin 0 0.3p
-
-* next-stage loads
-vmlp ilp lp_load 0
-rlp lp_load lp_ref 1k noisy=0
-clp lp_load 0 0.5p
-vlp lp_ref 0 1.2
-rbp ibp bp_ref 1k noisy=0
-cbp ibp 0 0.5p
-vbp bp_ref 0 1.2
-rhp ihp hp_ref 1k noisy=0
-chp ihp 0 0.5p
-vhp hp_ref 0 1.2
 
 .control
 save i(vmlp)
