@@ -50,7 +50,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D7
      - With input pairs in weak inversion the X-loop bandwidth scales with current and a 20 % bias step moves the corner 2.6 to 4 %.
      - serious
-     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.7 %.
+     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.9 %.
      - corner_bias_step row
    * - D8
      - U1's pairs carry all of V(C1) as a differential voltage, 0.29 to 0.39 V at f0, where an undegenerated pair steers fully at 0.14 V.

@@ -19,19 +19,25 @@ Miller compensation tried
    Miller capacitors from X to gn and gp gave less margin than capacitors from gn and gp to the rails at the same unity-gain frequency (49 degrees at 172 MHz), because the gp path stays inside the Miller loop. The grounded capacitors were kept.
 
 Noise of the folding sinks
-   The first noise run gave 82 to 102 nA against the limit of 60 nA. The six 120 uA folding sinks were the largest contributors (23 to 26 nA each at tt, -40 C, 3.0 V). They now have 2.5 kOhm rppd degeneration, with matched degeneration in every NMOS source and a separate 0.3 V higher bias for the folding cascodes. The noise fell to 72 to 89 nA. The X-stage and Z NMOS devices (16 to 18 nA each) are now the largest, so the row is still open.
+   The first noise run gave 82 to 102 nA against the limit of 60 nA. The six 120 uA folding sinks were the largest contributors (23 to 26 nA each at tt, -40 C, 3.0 V). They now have 2.5 kOhm rppd degeneration, with matched degeneration in every NMOS current source and a separate, slightly higher bias for the folding cascodes. The noise fell to 72 to 89 nA at tt.
+
+Input noise of the conveyor
+   The conveyor alone read 30 nV/rtHz at its Y1 input at 1 MHz, against a budget of 10 nV/rtHz. Its folding PMOS mirror was the largest source, then the sink resistors, the input devices and the 1 kOhm input legs. The mirror now has 10.4 kOhm of rppd degeneration and the legs are 320 Ohm, which gave 22.7 nV/rtHz and a filter noise of 65 to 81 nA at tt (87 nA at fast, 85 C, 3.6 V). More input-pair current (60 uA a device) gave only 21.4 nV/rtHz and was not kept.
+
+Noise of the X and Z devices
+   After those changes the push-pull X-stage and Z devices are the largest sources, 24 nA for each NMOS and 19 nA for each PMOS at fast, 85 C, 3.6 V. The loop copies the X-stage noise to every Z output, and each replica adds its own. A lower class-AB quiescent current (39 uA instead of 53 uA) took the fast corner from 87 to 82 nA but moved the bias-step row to 3.03 %, so it was not kept. Degeneration of these devices would push them into triode at the 112 uA peak of a class-AB half. The noise row is open, and the output stage needs a lower-noise form (less transconductance for its current) that keeps its headroom.
 
 Filter
 ------
 
 Summer slower than the integrators
-   With R2 = 1.85 kOhm the U1 X loop ran at 70 MHz against 135 MHz for U2 and U3, because its loop gain is proportional to the load resistor. U1 alone moved the corner by 3.4 % for a 20 % bias step. R2 is now 4.1 kOhm like the other resistors, and Q is set by C1/C2 instead. The largest shift fell from 3.6 % to 2.9 % at a 23 MHz corner. After the passives were re-centred it was 3.6 %, after a compensation zero (4.2 to 6.3 kOhm of rppd in series with smaller capacitors) 3.1 %, and after the cascode biases were raised (see the next entry) 2.7 % at tt, which meets the row.
+   With R2 = 1.85 kOhm the U1 X loop ran at 70 MHz against 135 MHz for U2 and U3, because its loop gain is proportional to the load resistor. U1 alone moved the corner by 3.4 % for a 20 % bias step. R2 is now 4.1 kOhm like the other resistors, and Q is set by C1/C2 instead. The largest shift fell from 3.6 % to 2.9 % at a 23 MHz corner. After the passives were re-centred it was 3.6 %, after a compensation zero (4.2 to 6.3 kOhm of rppd in series with smaller capacitors) 3.1 %, and after the cascode biases were raised (see the next entry) 2.7 % at tt, which meets the row. The noise changes later raised the unity-gain frequency, and the compensation capacitors went from 8 um to 9 um squares to keep 55 degrees at the fast corner, which left 2.9 %.
 
 Corner and peaking after the first run
-   The first ac run with equal 3 pF capacitors and R2 = 1.85 kOhm gave a 26.5 MHz corner and 2 dB of peaking. The conveyors' excess phase raised Q from 0.67 to about 0.9. The passive Q is now 0.57 and the passive f0 19.1 MHz (1.16 pF and 3.54 pF), which gives a corner of 18.9 to 19.1 MHz with about 0.2 dB of peaking at tt.
+   The first ac run with equal 3 pF capacitors and R2 = 1.85 kOhm gave a 26.5 MHz corner and 2 dB of peaking. The conveyors' excess phase raised Q from 0.67 to about 0.9. The passive Q is now 0.57 and the passive f0 19.1 MHz (1.16 pF and 3.54 pF), which gives a corner of 18.7 to 18.9 MHz with about 0.1 dB of peaking at tt.
 
 Second-harmonic distortion
-   THD at 100 uA peak and 2 MHz was -34.5 to -46.4 dBc against -46 dBc, mostly the second harmonic, worst at slow, -40 C and 3.6 V. The distortion was present on C2, so it came from U3's Z- copy that closes the loop at node A. A single conveyor driving 100 uA peak into 4.1 kOhm showed the cause: the X current itself was clean to -50 dBc, while Z+ reached only -40 dBc and Z- -34 dBc. At the 112 uA peak of a class-AB half the bottom X and Z devices entered triode (0.30 V of drain voltage against 0.33 V of saturation voltage), so their cascodes no longer held the drain voltages of the copies equal to that of the X stage. The NMOS and PMOS cascode biases were raised by about 0.15 V each, with the folding cascodes kept where they were. The single conveyor then gave -58, -48 and -41 dBc, and the filter -41.9 dBc at the worst corner. Wider Z- mirror devices and longer Z- cascodes did not help (-41 and -33 dBc). The remaining second harmonic is in the Z- copy, and the row is open.
+   THD at 100 uA peak and 2 MHz was -34.5 to -46.4 dBc against -46 dBc, mostly the second harmonic, worst at slow, -40 C and 3.6 V. The distortion was present on C2, so it came from U3's Z- copy that closes the loop at node A. A single conveyor driving 100 uA peak into 4.1 kOhm showed the cause: the X current itself was clean to -50 dBc, while Z+ reached only -40 dBc and Z- -34 dBc. At the 112 uA peak of a class-AB half the bottom X and Z devices entered triode (0.30 V of drain voltage against 0.33 V of saturation voltage), so their cascodes no longer held the drain voltages of the copies equal to that of the X stage. The NMOS and PMOS cascode biases were raised by about 0.15 V each, with the folding cascodes kept where they were. The single conveyor then gave -58, -48 and -41 dBc, and the filter -41.9 dBc at the worst corner. Wider Z- mirror devices did not help (-41 dBc). Longer Z- replica cascodes (0.7 to 2 um, widened to keep their gate voltage, one of them on the higher folding-cascode bias) traded the second harmonic for the third and gave -28 to -39 dBc. The remaining distortion is in the Z- copy, and the row is open.
 
 Bias
 ----

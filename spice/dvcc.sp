@@ -54,7 +54,7 @@ xmxpr stack_p stack_p vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps
 
 * compensation
 xcgn gn_comp vss cap_cmim w=9u l=9u $ dominant pole, tracks rppd and cmim like the filter
-xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ 6.3 kohm puts a zero near 260 mhz, for margin at the x-loop crossing
+xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ 6.3 kohm puts a zero near 200 mhz, for margin at the x-loop crossing
 xcgp vdd gp_comp cap_cmim w=9u l=9u
 xrgp gp gp_comp vss rppd w=1u l=24u b=0
 

@@ -34,26 +34,36 @@ Every figure below comes from one run of `signoff run signoff/kaglif.toml` on th
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
 | function_pass_tt (2 MHz tone, 3.3 V, 27 C) | -0.04 dB | -0.04 dB | at least -3 dB | met |
-| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 33.1 dB | 33.1 dB | at least 20 dB | met |
+| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 32.0 dB | 32.0 dB | at least 20 dB | met |
 | function_pass | -0.07 to -0.03 dB | -0.09 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
-| function_reject | 33.0 to 33.7 dB | 28.6 dB, fast, -40 C, 3.0 V | at least 20 dB | met |
-| corner | 18.9 to 19.1 MHz | 15.4 MHz (slow, 85 C, 3.6 V) to 23.9 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
-| corner_bias_step (3.3 V, 27 C) | 2.66 % | 2.66 % | at most 3 % | met |
+| function_reject | 31.6 to 32.9 dB | 27.6 dB, fast, -40 C, 3.0 V | at least 20 dB | met |
+| corner | 18.7 to 18.9 MHz | 15.2 MHz (slow, 85 C, 3.6 V) to 23.7 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
+| corner_bias_step (3.3 V, 27 C) | 2.89 % | 2.89 % | at most 3 % | met |
 | gain (1 MHz) | -0.07 to -0.04 dB | -0.08 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
-| noise (1 kHz to 20 MHz, .noise) | 73 to 91 nA rms | 97.7 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
-| thd (100 uA peak, 2 MHz) | -48.9 to -44.9 dBc | -41.9 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
-| pm_x1 | 60.2 to 64.2 deg | 56.0 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
-| pm_x2 | 59.9 to 60.3 deg | 58.8 deg, fast, -40 C, 3.0 V | at least 55 deg | met |
-| pm_x3 | 60.8 to 62.3 deg | 59.9 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
-| pm_vag | 74.8 to 75.3 deg | 73.6 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
-| startup (1 us and 100 us ramps) | 0.26 to 0.47 us | 0.57 us, slow, -40 C, 3.0 V | at most 10 us | met |
-| power (3.3 V, 27 C) | 7.03 mW | 7.03 mW | at most 9 mW | met |
-| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 7.41 uA | 7.41 uA | at most 2 uA | missed, gates nothing |
-| noise_stretch | 73 to 91 nA rms | 97.7 nA rms | at most 40 nA rms | missed, gates nothing |
-| thd_stretch | -48.9 to -44.9 dBc | -41.9 dBc | at most -55 dBc | missed, gates nothing |
+| noise (1 kHz to 20 MHz, .noise) | 66 to 81 nA rms | 87.4 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
+| thd (100 uA peak, 2 MHz) | -49.5 to -45.1 dBc | -42.0 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
+| pm_x1 | 60.3 to 62.6 deg | 56.8 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
+| pm_x2 | 60.2 to 60.5 deg | 59.1 deg, fast, -40 C, 3.0 V | at least 55 deg | met |
+| pm_x3 | 61.1 to 62.6 deg | 60.3 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
+| pm_vag | 74.8 to 75.3 deg | 73.5 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
+| startup (1 us and 100 us ramps) | 0.25 to 0.47 us | 0.57 us, slow, -40 C, 3.0 V | at most 10 us | met |
+| power (3.3 V, 27 C) | 7.04 mW | 7.04 mW | at most 9 mW | met |
+| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 7.22 uA | 7.22 uA | at most 2 uA | missed, gates nothing |
+| noise_stretch | 66 to 81 nA rms | 87.4 nA rms | at most 40 nA rms | missed, gates nothing |
+| thd_stretch | -49.5 to -45.1 dBc | -42.0 dBc | at most -55 dBc | missed, gates nothing |
 | model_corner | | | at most 3 % | pending, the model is not built yet |
 
-At tt, -40 C and 3.0 V the ac testbench gives f0 = 17.5 MHz from the BP edges, BP at f0 of 1.9 dB and HP at f0 of -3.4 dB, with 0.14 dB of LP peaking. The three largest noise contributors there are the Z+ replica and X-stage NMOS devices of U2 and the Z+ replica NMOS of U3 (19.4 to 19.6 nA each), and R1 and R2 contribute 11.1 and 11.4 nA, which shows that the rppd resistors make noise in .noise.
+At tt, -40 C and 3.0 V the ac testbench gives f0 = 17.5 MHz from the BP edges, BP at f0 of 1.8 dB and HP at f0 of -3.5 dB, with 0.11 dB of LP peaking. The three largest noise contributors there are the Z+ replica and X-stage NMOS devices of U2 and the Z+ replica NMOS of U3 (19.4 to 19.6 nA each), and R1 and R2 contribute 11.0 and 11.3 nA, which shows that the rppd resistors make noise in .noise.
+
+The conveyor alone (dvcc_block testbench, bias block feeding it, 4.1 kOhm and 20 fF at X, `make sim BENCH=dvcc_block`) reaches the following, against first-cut targets of 400 MHz, 60 degrees, 10 nV/rtHz and 0.5 mA:
+
+| corner | supply current | X-loop unity gain | phase margin | input noise at 1 MHz |
+|---|---|---|---|---|
+| tt | 600 uA | 217 MHz | 68.5 deg | 22.7 nV/rtHz |
+| slow | 444 uA | 192 MHz | 74.2 deg | 20.5 nV/rtHz |
+| fast | 811 uA | 213 MHz | 65.2 deg | 24.2 nV/rtHz |
+
+These come from `signoff sim signoff/kaglif.toml dvcc_block --corner CORNER` on the schematic at each corner's own temperature and supply.
 
 ## Use
 
