@@ -32,8 +32,7 @@ alterparam start = 0
 foreach ramp_time 1u 100u
   alterparam ramp = $ramp_time
   reset
-  let ramp_end = $ramp_time
-  let stop_time = ramp_end + 20u
+  let stop_time = $ramp_time + 20u
   tran 10n $&stop_time uic
   let ramp_end = $ramp_time
   let bias_out = abs(v(xdut.xbias.s2)/$bias_final - 1) gt 0.05
