@@ -16,6 +16,13 @@ set nominal = 0
 set worst = 0
 foreach scale 1 0.8 1.2
   alterparam bias_scale = $scale
+  set step = nominal
+  if $scale lt 1
+    set step = low
+  end
+  if $scale gt 1
+    set step = high
+  end
   reset
   ac dec 200 1meg 100meg
   let lp_db = db(i(vmlp))
@@ -24,7 +31,7 @@ foreach scale 1 0.8 1.2
   let f3db = 0
   meas ac f3db when lp_db=lp_3db fall=1
   let f3db_mhz = f3db/1e6
-  echo "f3db_{$scale}_mhz = $&f3db_mhz"
+  echo "f3db_{$step}_mhz = $&f3db_mhz"
   if $nominal eq 0
     set nominal = "$&f3db_mhz"
   else
