@@ -1,4 +1,5 @@
 dvcc alone, x loop and input noise into 4.1 kohm
+.include ../spice/bias.sp
 
 * the conveyor has a supply of its own, so its current reads apart from the bias block
 vdd vdd 0 {vdd}

@@ -2,11 +2,4 @@
 xcore iin ilp ibp ihp vag ib1 ib2 ib3 vdd vss kaglif_core
 xbuffer vref vag vag ib4 vdd vss vag_buffer
 xbias vdd vss ib1 ib2 ib3 ib4 vref bias scale={scale}
-
-* estimated wire loads
-cw_ib1 ib1 vss 30f
-cw_ib2 ib2 vss 30f
-cw_ib3 ib3 vss 30f
-cw_ib4 ib4 vss 30f
-cw_vref vref vss 20f
 .ends kaglif

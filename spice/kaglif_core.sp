@@ -7,13 +7,4 @@ xu2 c1 vag vag x2 x2 c2 ibp vss ib2 vdd vss dvcc
 xu3 c2 vag vag x3 x3 ilp vss a ib3 vdd vss dvcc
 xrc a c1 c2 x1 x2 x3 vag vss khn_rc
 
-* estimated wire loads
-cw_a a vss 40f
-cw_c1 c1 vss 25f
-cw_c2 c2 vss 25f
-cw_x1 x1 vss 20f
-cw_x2 x2 vss 20f
-cw_x3 x3 vss 20f
-cw_vag vag vss 100f
-
 .ends kaglif_core
