@@ -2,6 +2,7 @@ kaglif lp, bp and hp responses
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
 .include fixture.sp
+.include wires.sp
 
 vdd vdd 0 {vdd}
 xdut iin ilp ibp ihp vag vdd 0 kaglif

@@ -2,6 +2,7 @@ kaglif lp corner against bias current steps of -20% and +20%
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
 .include fixture.sp
+.include wires.sp
 .param bias_scale=1
 
 vdd vdd 0 {vdd}

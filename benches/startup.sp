@@ -2,6 +2,7 @@ kaglif start-up from a discharged circuit on supply ramps of 1 us and 100 us
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
 .include fixture.sp
+.include wires.sp
 .param ramp=1u start=vdd
 
 * the ramp starts at full supply for the operating point, because a failed one falls back to a

@@ -2,6 +2,7 @@ kaglif lp distortion at 100 ua peak, 2 mhz
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
 .include fixture.sp
+.include wires.sp
 
 vdd vdd 0 {vdd}
 xdut iin ilp ibp ihp vag vdd 0 kaglif

@@ -2,6 +2,7 @@ kaglif two-tone transient, 2 mhz passed and 100 mhz rejected
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
 .include fixture.sp
+.include wires.sp
 .param tone=50u
 
 vdd vdd 0 {vdd}
