@@ -19,7 +19,7 @@ noise v(lp_noise) idac dec 20 1k 20meg 1
 setplot noise2
 let inoise_na = onoise_total*1e9
 echo "inoise_na = $&inoise_na"
-* every device's contribution, ranked by tools/noise_rank.tcl
+* noise components, summed by cell in tools/noise_rank.tcl
 print all > noise_contributions.txt
 .endc
 .end

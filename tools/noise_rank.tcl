@@ -4,7 +4,7 @@ namespace eval noise_rank {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# integrated output noise of every device, from ngspice 'print all' in the noise2 plot
+# integrated output noise from ngspice 'print all' in the noise2 plot
 proc noise_rank::read_totals {path} {
     variable number
     if {![file isfile $path]} {
@@ -35,70 +35,114 @@ proc noise_rank::read_totals {path} {
     return [list $overall $totals]
 }
 
-# a device's parts are named after it with a suffix, so keep the names that extend no other name
-proc noise_rank::devices {totals} {
-    set result {}
+# The totals that ngspice prints for a compiled device overstate its noise, while its
+# components (flicker, channel, body thermal) add up in power to the circuit total. So
+# only the components are used: the names that no other name extends.
+proc noise_rank::components {totals} {
+    set parents [dict create]
     dict for {name value} $totals {
-        set part 0
         set start 0
         while {[set index [string first _ $name $start]] >= 0} {
-            if {[dict exists $totals [string range $name 0 [expr {$index - 1}]]]} {
-                set part 1
-                break
+            set prefix [string range $name 0 [expr {$index - 1}]]
+            if {[dict exists $totals $prefix]} {
+                dict set parents $prefix 1
             }
             set start [expr {$index + 1}]
         }
-        if {!$part} {
-            lappend result [list $name $value]
+    }
+    set result [dict create]
+    dict for {name value} $totals {
+        if {![dict exists $parents $name]} {
+            dict set result $name $value
         }
+    }
+    return $result
+}
+
+# instance path of a component, without the n. of the compiled device
+proc noise_rank::path {name} {
+    regsub {^n\.} $name {} name
+    return $name
+}
+
+# noise power summed over the components under each prefix, as rms, in the prefixes' order
+proc noise_rank::by_cell {parts prefixes} {
+    set power [dict create]
+    foreach prefix $prefixes {
+        dict set power $prefix 0.0
+    }
+    dict for {name value} $parts {
+        set path [path $name]
+        set owner ""
+        foreach prefix $prefixes {
+            if {[string first "$prefix." $path] == 0 && [string length $prefix] > [string length $owner]} {
+                set owner $prefix
+            }
+        }
+        if {$owner ne ""} {
+            dict set power $owner [expr {[dict get $power $owner] + $value * $value}]
+        }
+    }
+    set result {}
+    dict for {prefix sum} $power {
+        lappend result $prefix [expr {sqrt($sum)}]
+    }
+    return $result
+}
+
+# devices ranked by the rms of their components, for reading only
+proc noise_rank::devices {parts} {
+    set power [dict create]
+    dict for {name value} $parts {
+        set device [join [lrange [split [path $name] .] 0 end-1] .]
+        if {![dict exists $power $device]} {
+            dict set power $device 0.0
+        }
+        dict set power $device [expr {[dict get $power $device] + $value * $value}]
+    }
+    set result {}
+    dict for {device sum} $power {
+        lappend result [list $device [expr {sqrt($sum)}]]
     }
     return [lsort -real -decreasing -index 1 $result]
 }
 
-proc noise_rank::instance {name} {
-    regsub {^n\.} $name {} name
-    return [join [lrange [split $name .] 0 end-1] .]
-}
-
 proc noise_rank::main {arguments} {
-    if {[llength $arguments] < 1} {
-        error "usage: tclsh tools/noise_rank.tcl RECORD ?DEVICE ...?"
+    if {[llength $arguments] < 2} {
+        error "usage: tclsh tools/noise_rank.tcl RECORD CELL ?CELL ...?"
     }
     set path [lindex $arguments 0]
     if {![file isfile $path] && [file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
         set path [file join $::env(SIGNOFF_DIR) $path]
     }
     lassign [read_totals $path] overall totals
-    set ranked [devices $totals]
-    if {[llength $ranked] < 3} {
-        error "noise record $path has fewer than three devices"
+    set parts [components $totals]
+    if {[dict size $parts] == 0} {
+        error "noise record $path lists no components"
     }
 
-    # named devices are looked up first, so a failure prints no figure
-    set named {}
-    foreach device [lrange $arguments 1 end] {
-        set value ""
-        foreach entry $ranked {
-            if {[instance [lindex $entry 0]] eq $device} {
-                set value [lindex $entry 1]
-                break
-            }
-        }
-        if {$value eq ""} {
-            error "noise record $path has no device $device"
-        }
-        lappend named [lindex [split $device .] end] $value
+    # the components must account for the circuit total, or the record is not what it seems
+    set sum 0.0
+    dict for {name value} $parts {
+        set sum [expr {$sum + $value * $value}]
+    }
+    if {abs(sqrt($sum) / $overall - 1.0) > 0.01} {
+        error [format "noise record %s: components give %.4g, the total is %.4g" $path [expr {sqrt($sum)}] $overall]
     }
 
-    set rank 0
-    foreach entry [lrange $ranked 0 2] {
-        incr rank
-        lassign $entry name value
-        puts [format "largest %d: %s %.3f nA" $rank [instance $name] [expr {$value * 1e9}]]
-        puts [format "noise_top%d_na = %.3f" $rank [expr {$value * 1e9}]]
+    set cells [by_cell $parts [lrange $arguments 1 end]]
+    foreach {prefix value} $cells {
+        if {$value <= 0} {
+            error "noise record $path has no component under $prefix"
+        }
     }
-    foreach {label value} $named {
-        puts [format "noise_%s_na = %.3f" $label [expr {$value * 1e9}]]
+
+    foreach entry [lrange [devices $parts] 0 4] {
+        lassign $entry device value
+        puts [format "device %s %.3f nA (%.1f %% of the power)" $device [expr {$value * 1e9}] [expr {100 * ($value / $overall) ** 2}]]
+    }
+    foreach {prefix value} $cells {
+        puts [format "noise_%s_na = %.3f" [lindex [split $prefix .] end] [expr {$value * 1e9}]]
     }
 }
 

@@ -108,7 +108,7 @@ Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean curre
 | tones | pass_db (2 MHz), reject_db (100 MHz), 50 uA per tone, over two whole 2 MHz periods after 1 us |
 | ac | gain_1mhz_db, f3db_mhz, peak_db, f0_mhz, bp_f0_db, hp_f0_db |
 | bias_step | shift_pct, for bias scales of 0.8 and 1.2 |
-| noise | inoise_na from .noise, the three largest contributors (tools/noise_rank.tcl) |
+| noise | inoise_na from .noise, and the share of each cell (noise_<cell>_na, tools/noise_rank.tcl) from the noise components, which add up to the total |
 | thd | thd_dbc of a 100 uA peak 2 MHz tone, from the record measured by tools/thd.tcl |
 | stability | pm and unity-gain frequency of each loop, the smallest margin over every 0 dB crossing from 1 kHz to 5 GHz |
 | startup | settle_us for supply ramps of 1 us and 100 us from a discharged circuit, against an operating point checked against its design window |
