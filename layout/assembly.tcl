@@ -1,0 +1,88 @@
+foreach cell {dvcc khn_rc} {
+    load $cell
+    select top cell
+    set bounds($cell) [box values]
+}
+cellname create kaglif_core
+load kaglif_core
+
+# instance, cell, and the bus line that each port of the cell lands on
+set instances {
+    xu1 dvcc {y1 a y2 c1 ref vag x x1 xs x1:s zp1 c1 zp2 ihp zn vss ib ib1 vdd vdd vss vss}
+    xu2 dvcc {y1 c1 y2 vag ref vag x x2 xs x2:s zp1 c2 zp2 ibp zn vss ib ib2 vdd vdd vss vss}
+    xu3 dvcc {y1 c2 y2 vag ref vag x x3 xs x3:s zp1 ilp zp2 vss zn a ib ib3 vdd vdd vss vss}
+    xrc khn_rc {a a c1 c1 c2 c2 x1 x1 x1:s x1:s x2 x2 x2:s x2:s x3 x3 x3:s x3:s vag vag vss vss}
+}
+
+# bus lines between the conveyors and khn_rc, left to right; x and its sense line
+# join only at the resistor
+set bus {x1 x1:s x2 x2:s x3 x3:s a c1 c2 vag ihp ibp ilp ib1 ib2 ib3 {vdd 2.0} {vss 2.0}}
+set ports {a ilp ibp ihp vag ib1 ib2 ib3 vdd vss}
+set right $edges(dvcc)
+set span 4.0
+foreach entry $bus {
+    lassign $entry net width
+    set span [expr {$span + ($width eq "" ? 0.4 : $width) + 0.6}]
+}
+
+# conveyors stacked from the top, left of the bus; khn_rc turned over right of it, CVAG
+# under the vag star, with its tracks just above those of u2, because stubs from both
+# sides must never share a level
+set top [lindex $bounds(dvcc) 3]
+set y [expr {-$top}]
+set reach {}
+foreach {name cell nets} $instances {
+    lassign $bounds($cell) x1 y1 x2 y2
+    if {$cell eq "dvcc"} {
+        set oy [expr {$y - $y2}]
+        set start $right
+        getcell $cell child 0 0 parent [um 0] [um $oy]
+        set y [expr {$oy + $y1 - 3.0}]
+        lappend origins $oy
+    } else {
+        set oy [expr {[lindex $origins 1] + 2.5}]
+        set start [expr {$right + $span}]
+        getcell $cell 180 child 0 0 parent [um [expr {$start + $edges($cell)}]] [um $oy]
+    }
+    identify $name
+    foreach {port net} $nets {
+        set level [dict get $levels($cell) $port]
+        set ty [expr {$cell eq "dvcc" ? $oy + $level : $oy - $level}]
+        dict lappend reach $net [list $ty [expr {$port in {vdd vss} ? 1.0 : 0.3}] $start]
+    }
+}
+
+# bus: stubs on metal3 from each track end, lines on metal4
+set bx [expr {$right + 2.0}]
+foreach entry $bus {
+    lassign $entry net width
+    if {$width eq ""} { set width 0.4 }
+    set bx [expr {$bx + $width / 2.0}]
+    set ys {}
+    set length 0.0
+    foreach stub [dict get $reach $net] {
+        lassign $stub ty tw start
+        set side [expr {$start < $bx ? -1 : 1}]
+        rect metal3 [expr {$start + $side * 0.5}] [expr {$ty - $tw / 2.0}] [expr {$bx - $side * max(0.25, $width / 2.0)}] [expr {$ty + $tw / 2.0}]
+        set length [expr {$length + abs($bx - $start)}]
+        foreach offset [expr {$width > 1.0 ? {-0.6 0 0.6} : {0}}] {
+            via 3 [expr {$bx + $offset}] $ty 0.25 0.15
+        }
+        lappend ys $ty
+    }
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    set port [lsearch -exact $ports $net]
+    if {$port >= 0} { set high [expr {$top + 1.0}] }
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+    rect metal4 [expr {$bx - $width / 2.0}] $low [expr {$bx + $width / 2.0}] $high
+    puts [format "route %s %.1f um" $net [expr {$length + $high - $low}]]
+    if {$port >= 0} {
+        box values [um [expr {$bx - 0.1}]] [um [expr {$high - 0.3}]] [um [expr {$bx + 0.1}]] [um [expr {$high - 0.1}]]
+        label $net c metal4
+        port make [expr {$port + 1}]
+    }
+    set bx [expr {$bx + $width / 2.0 + 0.6}]
+}
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "kaglif_core %.1f um by %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
