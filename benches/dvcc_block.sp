@@ -1,4 +1,4 @@
-dvcc alone, x loop and input noise into 4.1 kohm
+dvcc alone, x loop and input noise into 2.05 kohm
 .include ../spice/bias.sp
 
 * the conveyor has a supply of its own, so its current reads apart from the bias block
@@ -15,7 +15,7 @@ vy1 y1 0 dc {0.4*vdd} ac 1
 vy2 y2 0 {0.4*vdd}
 xd y1 y2 vag x xs zp1 zp2 zn ib vdd_dvcc 0 dvcc
 vbreak x xs dc 0 ac 0
-rx x vag 4.1k noisy=0
+rx x vag 2.05k noisy=0
 cw_x x 0 20f
 vz1 zp1 vag 0
 vz2 zp2 vag 0

@@ -2,90 +2,116 @@
 
 * bias from ib (20 uA in)
 xmb0 ib ib b0_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
-xrb0 b0_deg vss vss rppd w=1u l=57.5u b=0 $ 15 kohm, 0.3 v of degeneration in every nmos current source
+xrb0 b0_deg vss vss rppd w=1u l=47.9u b=0 $ 12.5 kohm, 0.25 v of degeneration in every nmos current source
 xmb1 vbp ib b1_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the pmos reference
-xrb1 b1_deg vss vss rppd w=1u l=115u b=0 $ 30 kohm, the same 0.3 v at 10 uA
+xrb1 b1_deg vss vss rppd w=1u l=95.8u b=0 $ 25 kohm, the same 0.25 v at 10 uA
 xmb2 vbp vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um finger at 10 uA, the unit of every pmos mirror
 
-* cascode bias
-xmb3 vcf vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
-xrcf vcf vcn vss rppd w=0.5u l=25u b=0 $ 13 kohm lifts the folding cascodes 0.13 v above vcn
-xmb4 vcn vcn vss vss sg13_hv_nmos w=0.6u l=2.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak diode sets vcn so the x and z devices stay saturated at 150 uA peak
+* cascode bias, from replicas of the folding cascodes over fixed drops, so the fold nodes
+* sit at a set level above the rails whatever the thresholds do
+xmb3 vcn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xrcn vcn vcf vss rppd w=1u l=80u b=0 $ output cascodes above the folding cascodes, for the output devices' peak
+xmb4 vcf vcf fold_level vss sg13_hv_nmos w=2.7u l=0.5u as=0.918p ad=0.918p ps=6.08u pd=6.08u $ replica of the folding cascodes at their current density
+xrcf fold_level vss vss rppd w=1u l=180u b=0 $ the fold nodes settle near this drop
 xmb5 vcp ib b5_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
-xrb5 b5_deg vss vss rppd w=1u l=115u b=0
-xmb6 vcp vcp vdd vdd sg13_hv_pmos w=1u l=2.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak diode for vcp, the same margin on the pmos side
+xrb5 b5_deg vss vss rppd w=1u l=95.8u b=0
+xrcp vcpf vcp vss rppd w=1u l=192u b=0 $ output cascodes below the mirror cascodes, for the output devices' peak
+xmb6 vcpf vcpf top_level vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of the mirror cascodes at their current density
+xrcpf vdd top_level vss rppd w=1u l=153u b=0 $ the mirror cascode sources settle near this drop
 
 * input pairs (y1, xs) and (ref, y2)
-xmt1 tail1 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=4.08p ad=3.04p ps=24.12u pd=19.04u $ 80 uA tail
-xmt2 tail2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=8 as=4.08p ad=3.04p ps=24.12u pd=19.04u $ 80 uA tail
-xrs1a tail1 s1a vss rppd w=2u l=2.2u b=0 $ 320 ohm legs, more would add noise than linear range
-xrs1b tail1 s1b vss rppd w=2u l=2.2u b=0
-xrs2a tail2 s2a vss rppd w=2u l=2.2u b=0
-xrs2b tail2 s2b vss rppd w=2u l=2.2u b=0
-xmy1 fold_n y1 s1a tail1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ moderate inversion at 40 uA for noise
-xmxs fold_p xs s1b tail1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmref fold_n ref s2a tail2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmt1 tail1 vbp vdd vdd sg13_hv_pmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA tail
+xmt2 tail2 vbp vdd vdd sg13_hv_pmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA tail
+xrs1a tail1 s1a vss rppd w=8u l=9.58u b=0 $ 320 ohm legs, more would add noise than linear range
+xrs1b tail1 s1b vss rppd w=8u l=9.58u b=0
+xrs2a tail2 s2a vss rppd w=8u l=9.58u b=0
+xrs2b tail2 s2b vss rppd w=8u l=9.58u b=0
+xmy1 fold_n y1 s1a tail1 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 60 uA in moderate inversion, gate area for flicker noise
+xmxs fold_p xs s1b tail1 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xmref fold_n ref s2a tail2 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 
 * folded cascode
-xmsp fold_p ib sp_deg vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u $ 120 uA, 40 uA left for the cascode
-xrsp sp_deg vss vss rppd w=2u l=19.1u b=0 $ 2.5 kohm cuts the sink noise, the largest in the filter
-xmsn fold_n ib sn_deg vss sg13_hv_nmos w=24u l=1u ng=12 as=5.68p ad=4.56p ps=30.2u pd=28.56u
-xrsn sn_deg vss vss rppd w=2u l=19.1u b=0
-xmcp mirror vcf fold_p vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ folding cascodes at 40 uA
-xmcn gn vcf fold_n vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmtp top_p mirror tp_deg vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ short for a fast mirror pole, gp lags gn otherwise
-xmtn top_n mirror tn_deg vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrtp vdd tp_deg vss rppd w=1u l=40u b=0 $ 10.4 kohm takes the mirror's noise down, it was the largest in the conveyor
-xrtn vdd tn_deg vss rppd w=1u l=40u b=0
-xmtpc mirror vcp top_p vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ cascodes hold the mirror ratio while gp moves
-xmtnc gp vcp top_n vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsp fold_p ib sp_deg vss sg13_hv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u $ 180 uA, 60 uA left for the cascode
+xrsp sp_deg vss vss rppd w=4u l=21.2u b=0 $ 0.25 v of degeneration keeps the sink noise below the input pairs
+xmsn fold_n ib sn_deg vss sg13_hv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+xrsn sn_deg vss vss rppd w=4u l=21.2u b=0
+xmcp mirror vcf fold_p vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ folding cascodes at 60 uA
+xmcn gn vcf fold_n vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtp top_p mirror tp_deg vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ short for a fast mirror pole
+xmtn top_n mirror tn_deg vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xrtp vdd tp_deg vss rppd w=2u l=25.5u b=0 $ degeneration takes the mirror's noise down
+xrtn vdd tn_deg vss rppd w=2u l=25.5u b=0
+xctp tp_deg vdd cap_cmim w=14u l=14u $ bypasses the degeneration above the loop's crossing, so gp keeps up with gn
+xctn tn_deg vdd cap_cmim w=14u l=14u
+xmtpc mirror vcpf top_p vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ cascodes hold the mirror ratio while gp moves
+xmtnc gp vcpf top_n vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * class-ab control
-xmfn gp vfn gn vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 20 uA each side of the floating source
-xmfp gn vfp gp vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmfn gp vfn gn vss sg13_hv_nmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ 30 uA each side of the floating source
+xmfp gn vfp gp vdd sg13_hv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 xmb7 vfn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
-xmfnr vfn vfn stack_n vss sg13_hv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ half of mfn at half current
-xmxnr stack_n stack_n vss vss sg13_hv_nmos w=1.2u l=0.5u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ one fifth of mxn sets 50 uA quiescent
+xmfnr vfn vfn stack_n vss sg13_hv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ a third of mfn at a third of its current
+xmxnr stack_n stack_n xnr_deg vss sg13_hv_nmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ one fifth of the x stage sets 50 uA quiescent
+xrxnr xnr_deg vss vss rppd w=1u l=16.7u b=0 $ five times the x stage's degeneration
 xmb8 vfp ib b8_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
-xrb8 b8_deg vss vss rppd w=1u l=115u b=0
-xmfpr vfp vfp stack_p vdd sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ half of mfp at half current
-xmxpr stack_p stack_p vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ one fifth of mxp
+xrb8 b8_deg vss vss rppd w=1u l=95.8u b=0
+xmfpr vfp vfp stack_p vdd sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ a third of mfp at a third of its current
+xmxpr stack_p stack_p xpr_deg vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one fifth of the x stage
+xrxpr vdd xpr_deg vss rppd w=1u l=16.7u b=0
 
 * compensation
-xcgn gn_comp vss cap_cmim w=9u l=9u $ dominant pole, tracks rppd and cmim like the filter
-xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ 6.3 kohm puts a zero near 200 mhz, for margin at the x-loop crossing
-xcgp vdd gp_comp cap_cmim w=9u l=9u
-xrgp gp gp_comp vss rppd w=1u l=24u b=0
+xcgn gn_comp vss cap_cmim w=13u l=13u $ dominant pole, tracks rppd and cmim like the filter
+xrgn gn gn_comp vss rppd w=1u l=20u b=0 $ zero near 120 mhz, for margin at the x-loop crossing
+xcgp vdd gp_comp cap_cmim w=13u l=13u
+xrgp gp gp_comp vss rppd w=1u l=20u b=0
 
-* x stage
-xmxp xp_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 50 uA quiescent, small to keep gp light
-xmxpc x vcp xp_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ cascoded like the z copies, so both see one drain voltage
-xmxnc x vcn xn_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmxn xn_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 6u against 10u of pmos balances the push-pull gm
+* x stage, two output units, so each z copy carries half the x current
+xmxp1 xp1_s gp xp1_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA quiescent
+xrxp1 vdd xp1_deg vss rppd w=4u l=26.7u b=0 $ 1.75 kohm, gm rs near 0.45, so rppd sets the copy ratio
+xmxp2 xp2_s gp xp2_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xrxp2 vdd xp2_deg vss rppd w=4u l=26.7u b=0
+xmxpc1 x vcp xp1_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cascoded like the z copies, so both see one drain voltage
+xmxpc2 x vcp xp2_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmxnc1 x vcn xn1_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmxnc2 x vcn xn2_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmxn1 xn1_s gn xn1_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide and degenerated for flicker noise and matching
+xrxn1 xn1_deg vss vss rppd w=4u l=26.7u b=0
+xmxn2 xn2_s gn xn2_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xrxn2 xn2_deg vss vss rppd w=4u l=26.7u b=0
 
-* z+ replicas
-xmz1p z1p_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ exact replica of the x stage
-xmz1pc zp1 vcp z1p_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmz1nc zp1 vcn z1n_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmz1n z1n_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmz2p z2p_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmz2pc zp2 vcp z2p_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmz2nc zp2 vcn z2n_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmz2n z2n_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* z+ copies, one unit each
+xmz1p z1p_s gp z1p_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xrz1p vdd z1p_deg vss rppd w=4u l=26.7u b=0
+xmz1pc zp1 vcp z1p_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmz1nc zp1 vcn z1n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmz1n z1n_s gn z1n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xrz1n z1n_deg vss vss rppd w=4u l=26.7u b=0
+xmz2p z2p_s gp z2p_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xrz2p vdd z2p_deg vss rppd w=4u l=26.7u b=0
+xmz2pc zp2 vcp z2p_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmz2nc zp2 vcn z2n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmz2n z2n_s gn z2n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xrz2n z2n_deg vss vss rppd w=4u l=26.7u b=0
 
-* z- through mirrors
-xmz3p z3p_s gp vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ replicas feeding the z- mirrors
-xmz3pc sink_d vcp z3p_s vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmz3nc source_d vcn z3n_s vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmz3n z3n_s gn vss vss sg13_hv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmqnd qn_d sink_d vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ l=2u keeps flicker noise low
-xmqndc sink_d vcn qn_d vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ low-voltage cascode, the bottom gate sits on the cascode drain
-xmqno qn_o sink_d vss vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xmqnoc zn vcn qn_o vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xmqpd qp_d source_d vdd vdd sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ l=1u is enough, pmos flicker noise is lower
-xmqpdc source_d vcp qp_d vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmqpo qp_o source_d vdd vdd sg13_hv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmqpoc zn vcp qp_o vdd sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* z- from a copy through degenerated mirrors, whose gain the resistor ratio sets
+xmz3p z3p_s gp z3p_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xrz3p vdd z3p_deg vss rppd w=4u l=26.7u b=0
+xmz3pc sink_d vcp z3p_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xmz3nc source_d vcn z3n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xmz3n z3n_s gn z3n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+xrz3n z3n_deg vss vss rppd w=4u l=26.7u b=0
+xmqnd qn_d sink_d qnd_deg vss sg13_hv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ diode side of the nmos mirror
+xmqndc sink_d vcn qn_d vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ low-voltage cascode, so both sides see one drain voltage
+xrqnd qnd_deg vss vss rppd w=4u l=22.84u b=0 $ 1.5 kohm, ten times 1/gm, sets the mirror gain
+xmqno qn_o sink_d qno_deg vss sg13_hv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xrqno qno_deg vss vss rppd w=4u l=22.84u b=0
+xmqnoc zn vcn qn_o vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xmqpd qp_d source_d qpd_deg vdd sg13_hv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ diode side of the pmos mirror
+xmqpdc source_d vcp qp_d vdd sg13_hv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xrqpd vdd qpd_deg vss rppd w=4u l=22.84u b=0
+xmqpo qp_o source_d qpo_deg vdd sg13_hv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xrqpo vdd qpo_deg vss rppd w=4u l=22.84u b=0
+xmqpoc zn vcp qp_o vdd sg13_hv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 .ends dvcc

@@ -2,18 +2,50 @@
 
 * resistors, 2 um wide for matching
 xr1 a vag vss rppd w=2u l=31.3u b=0 $ 4.1 kohm, impedance level set by noise
-xr2 x1 vag vss rppd w=2u l=31.3u b=0 $ 4.1 kohm like the others, so all three x loops have one bandwidth
-xr3 x2 vag vss rppd w=2u l=31.3u b=0 $ 4.1 kohm
-xr4 x3 vag vss rppd w=2u l=31.3u b=0 $ 4.1 kohm
+xr2a x1 vag vss rppd w=2u l=31.3u b=0 $ two 4.1 kohm units, 2.05 kohm, because the z copies carry half the x current
+xr2b x1 vag vss rppd w=2u l=31.3u b=0
+xr3a x2 vag vss rppd w=2u l=31.3u b=0
+xr3b x2 vag vss rppd w=2u l=31.3u b=0
+xr4a x3 vag vss rppd w=2u l=31.3u b=0
+xr4b x3 vag vss rppd w=2u l=31.3u b=0
 
-* integrating capacitors
-xc1 c1 vag cap_cmim w=27.8u l=27.8u $ 1.16 pf, passive q 0.57 leaves room for the conveyors' excess phase
-xc2 c2 vag cap_cmim w=48.5u l=48.5u $ 3.54 pf, passive f0 19.1 mhz
+* integrating capacitors from one 0.47 pf unit
+xc1a c1 vag cap_cmim w=17.5u l=17.5u $ passive q 0.5 leaves room for the conveyors' excess phase
+xc1b c1 vag cap_cmim w=17.5u l=17.5u
+xc2a c2 vag cap_cmim w=17.5u l=17.5u $ four times c1, passive f0 20.6 mhz
+xc2b c2 vag cap_cmim w=17.5u l=17.5u
+xc2c c2 vag cap_cmim w=17.5u l=17.5u
+xc2d c2 vag cap_cmim w=17.5u l=17.5u
+xc2e c2 vag cap_cmim w=17.5u l=17.5u
+xc2f c2 vag cap_cmim w=17.5u l=17.5u
+xc2g c2 vag cap_cmim w=17.5u l=17.5u
+xc2h c2 vag cap_cmim w=17.5u l=17.5u
 
 * analog ground decoupling
-xcvag1 vag vss cap_cmim w=70.7u l=70.7u $ four 7.5 pf units, 30 pf makes the buffer's output pole dominant
-xcvag2 vag vss cap_cmim w=70.7u l=70.7u
-xcvag3 vag vss cap_cmim w=70.7u l=70.7u
-xcvag4 vag vss cap_cmim w=70.7u l=70.7u
+xcvag01 vag vss cap_cmim w=28.28u l=28.28u $ 25 units of 1.2 pf, 30 pf makes the buffer output pole dominant
+xcvag02 vag vss cap_cmim w=28.28u l=28.28u
+xcvag03 vag vss cap_cmim w=28.28u l=28.28u
+xcvag04 vag vss cap_cmim w=28.28u l=28.28u
+xcvag05 vag vss cap_cmim w=28.28u l=28.28u
+xcvag06 vag vss cap_cmim w=28.28u l=28.28u
+xcvag07 vag vss cap_cmim w=28.28u l=28.28u
+xcvag08 vag vss cap_cmim w=28.28u l=28.28u
+xcvag09 vag vss cap_cmim w=28.28u l=28.28u
+xcvag10 vag vss cap_cmim w=28.28u l=28.28u
+xcvag11 vag vss cap_cmim w=28.28u l=28.28u
+xcvag12 vag vss cap_cmim w=28.28u l=28.28u
+xcvag13 vag vss cap_cmim w=28.28u l=28.28u
+xcvag14 vag vss cap_cmim w=28.28u l=28.28u
+xcvag15 vag vss cap_cmim w=28.28u l=28.28u
+xcvag16 vag vss cap_cmim w=28.28u l=28.28u
+xcvag17 vag vss cap_cmim w=28.28u l=28.28u
+xcvag18 vag vss cap_cmim w=28.28u l=28.28u
+xcvag19 vag vss cap_cmim w=28.28u l=28.28u
+xcvag20 vag vss cap_cmim w=28.28u l=28.28u
+xcvag21 vag vss cap_cmim w=28.28u l=28.28u
+xcvag22 vag vss cap_cmim w=28.28u l=28.28u
+xcvag23 vag vss cap_cmim w=28.28u l=28.28u
+xcvag24 vag vss cap_cmim w=28.28u l=28.28u
+xcvag25 vag vss cap_cmim w=28.28u l=28.28u
 
 .ends khn_rc
