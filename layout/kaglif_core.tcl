@@ -202,57 +202,93 @@ proc capacitor {size count top bottom {columns 1}} {
     set x [expr {$x + $columns * ($size + 1.8) + 1.0}]
 }
 
-# channel under the row: one metal3 track per entry of tracks (name, width, space above),
-# each pin dropped onto its net's tracks; port tracks, and sense tracks (name:s), run on
-# to the right edge, where the label sits
+# channel of metal3 tracks under the row, each entry a net (or a sense track such as
+# x1:s) with its width and the space above it. A track takes the highest level that it
+# clears in the order given, so the nets listed first sit next to their pins. Port and
+# sense tracks run on to the right edge, where the label sits.
 proc channel {tracks ports} {
     global pins x edges levels
     set edge [expr {$x + 2.0}]
     set cell [cellname list self]
     set edges($cell) [expr {$edge + 0.25}]
     set levels($cell) {}
-    set y 0.0
+    set names {}
+    foreach entry $tracks {
+        lappend names [lindex $entry 0]
+    }
+
+    set reach {}
+    foreach item $pins {
+        foreach net [lindex $item 0] {
+            if {$net ni $names} { error "net $net has no track" }
+            dict lappend reach $net [lindex $item 2]
+        }
+    }
+
+    # levels, from the top
+    set rows {}
     foreach entry $tracks {
         lassign $entry name width space
         if {$width eq ""} { set width 0.3 }
         if {$space eq ""} { set space 0.35 }
+        set columns [expr {[dict exists $reach $name] ? [dict get $reach $name] : {}}]
+        set net [lindex [split $name :] 0]
+        set port [expr {$net in $ports && ($name eq $net || [string match *:s $name])}]
+        if {$port} { lappend columns $edge }
+        if {[llength $columns] == 0} { error "track $name has no pin" }
+        set x1 [expr {[tcl::mathfunc::min {*}$columns] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$columns] + 0.25}]
+        set row 0
+        while {$row < [llength $rows]} {
+            set clear 1
+            foreach span [lindex $rows $row] {
+                lassign $span a b
+                if {$x1 < $b + 1.0 && $x2 > $a - 1.0} { set clear 0; break }
+            }
+            if {$clear} { break }
+            incr row
+        }
+        if {$row == [llength $rows]} { lappend rows {} }
+        lset rows $row [concat [lindex $rows $row] [list [list $x1 $x2]]]
+        dict set placed $name [list $row $x1 $x2 $width $space $port]
+    }
+    set y 0.0
+    for {set row 0} {$row < [llength $rows]} {incr row} {
+        set width 0.0
+        set space 0.0
+        dict for {name item} $placed {
+            if {[lindex $item 0] == $row} {
+                set width [expr {max($width, [lindex $item 3])}]
+                set space [expr {max($space, [lindex $item 4])}]
+            }
+        }
         set y [expr {$y - $space - $width / 2.0}]
-        dict set level $name $y
-        dict set span $name [list $y $width]
+        set level($row) $y
         set y [expr {$y - $width / 2.0}]
     }
-    set reach {}
+
+    # drops from the pins, then the tracks
     foreach item $pins {
         lassign $item nets layer px py
         set n [expr {$layer eq "metal2" ? 2 : 3}]
         set low $py
         foreach net $nets {
-            if {![dict exists $level $net]} { error "net $net has no track" }
-            set ty [dict get $level $net]
+            set ty $level([lindex [dict get $placed $net] 0])
             set low [expr {min($low, $ty)}]
             via $n $px $ty 0.25 0.15
-            dict lappend reach $net $px
         }
         rect $layer [expr {$px - 0.1}] [expr {$low - 0.15}] [expr {$px + 0.1}] $py
     }
-    foreach entry $tracks {
-        set name [lindex $entry 0]
-        lassign [dict get $span $name] ty width
-        set columns [expr {[dict exists $reach $name] ? [dict get $reach $name] : {}}]
-        set net [lindex [split $name :] 0]
-        set port [lsearch -exact $ports $net]
-        if {$port >= 0 && ($name eq $net || [string match *:s $name])} {
-            lappend columns $edge
-            dict set levels($cell) $name $ty
-        }
-        if {[llength $columns] == 0} { error "track $name has no pin" }
-        set x1 [expr {[tcl::mathfunc::min {*}$columns] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$columns] + 0.25}]
+    dict for {name item} $placed {
+        lassign $item row x1 x2 width space port
+        set ty $level($row)
         rect metal3 $x1 [expr {$ty - $width / 2.0}] $x2 [expr {$ty + $width / 2.0}]
-        if {[dict exists $levels($cell) $name]} {
+        if {$port} {
+            set net [lindex [split $name :] 0]
+            dict set levels($cell) $name $ty
             box values [um [expr {$x2 - 0.4}]] [um [expr {$ty - 0.1}]] [um [expr {$x2 - 0.2}]] [um [expr {$ty + 0.1}]]
             label $net c metal3
-            if {$net eq $name} { port make [expr {$port + 1}] }
+            if {$net eq $name} { port make [expr {[lsearch -exact $ports $net] + 1}] }
         }
     }
 }
