@@ -15,8 +15,11 @@ set instances {
 }
 
 # bus lines between the conveyors and khn_rc, left to right; x and its sense line
-# join only at the resistor
-set bus {x1 x1:s x2 x2:s x3 x3:s a c1 c2 vag ihp ibp ilp ib1 ib2 ib3 {vdd 2.0} {vss 2.0}}
+# join only at the resistor. Each shield is a vss line as long as its two neighbours.
+set bus {
+    x1 x1:s shield x2 x2:s shield x3 x3:s shield a shield c1 shield c2 shield vag shield
+    ihp shield ibp shield ilp shield ib1 ib2 ib3 {vdd 2.0} {vss 2.0}
+}
 set ports {a ilp ibp ihp vag ib1 ib2 ib3 vdd vss}
 set right $edges(dvcc)
 set span 4.0
@@ -52,13 +55,41 @@ foreach {name cell nets} $instances {
     }
 }
 
-# bus: stubs on metal3 from each track end, lines on metal4
-set bx [expr {$right + 2.0}]
+# extents of the bus lines
+set high [expr {$top + 1.0}]
+set bar [expr {$top + 2.0}]
 foreach entry $bus {
-    lassign $entry net width
+    set net [lindex $entry 0]
+    if {$net eq "shield"} continue
+    set ys {}
+    foreach stub [dict get $reach $net] { lappend ys [lindex $stub 0] }
+    set upper [expr {$net in $ports ? $high : [tcl::mathfunc::max {*}$ys] + 0.25}]
+    if {$net eq "vss"} { set upper [expr {$bar + 0.5}] }
+    dict set extent $net [list [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] $upper]
+}
+for {set i 0} {$i < [llength $bus]} {incr i} {
+    if {[lindex $bus $i] ne "shield"} continue
+    lassign [dict get $extent [lindex $bus $i-1 0]] low1
+    lassign [dict get $extent [lindex $bus $i+1 0]] low2
+    dict set extent shield$i [list [expr {min($low1, $low2)}] [expr {$bar + 0.25}]]
+}
+
+# bus: stubs on metal3 from each track end, lines on metal4, shields tied to vss by a
+# metal3 bar over the stubs
+set bx [expr {$right + 2.0}]
+set first ""
+for {set i 0} {$i < [llength $bus]} {incr i} {
+    lassign [lindex $bus $i] net width
     if {$width eq ""} { set width 0.4 }
     set bx [expr {$bx + $width / 2.0}]
-    set ys {}
+    if {$net eq "shield"} {
+        lassign [dict get $extent shield$i] low upper
+        rect metal4 [expr {$bx - $width / 2.0}] $low [expr {$bx + $width / 2.0}] $upper
+        via 3 $bx $bar 0.25 0.15
+        if {$first eq ""} { set first $bx }
+        set bx [expr {$bx + $width / 2.0 + 0.6}]
+        continue
+    }
     set length 0.0
     foreach stub [dict get $reach $net] {
         lassign $stub ty tw start
@@ -68,18 +99,19 @@ foreach entry $bus {
         foreach offset [expr {$width > 1.0 ? {-0.6 0 0.6} : {0}}] {
             via 3 [expr {$bx + $offset}] $ty 0.25 0.15
         }
-        lappend ys $ty
     }
-    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    lassign [dict get $extent $net] low upper
     set port [lsearch -exact $ports $net]
-    if {$port >= 0} { set high [expr {$top + 1.0}] }
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-    rect metal4 [expr {$bx - $width / 2.0}] $low [expr {$bx + $width / 2.0}] $high
-    puts [format "route %s %.1f um" $net [expr {$length + $high - $low}]]
+    rect metal4 [expr {$bx - $width / 2.0}] $low [expr {$bx + $width / 2.0}] $upper
+    puts [format "route %s %.1f um" $net [expr {$length + $upper - $low}]]
     if {$port >= 0} {
         box values [um [expr {$bx - 0.1}]] [um [expr {$high - 0.3}]] [um [expr {$bx + 0.1}]] [um [expr {$high - 0.1}]]
         label $net c metal4
         port make [expr {$port + 1}]
+    }
+    if {$net eq "vss"} {
+        foreach offset {-0.6 0 0.6} { via 3 [expr {$bx + $offset}] $bar 0.25 0.15 }
+        rect metal3 [expr {$first - 0.25}] [expr {$bar - 0.15}] [expr {$bx + $width / 2.0}] [expr {$bar + 0.15}]
     }
     set bx [expr {$bx + $width / 2.0 + 0.6}]
 }

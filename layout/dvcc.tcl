@@ -120,7 +120,7 @@ group pmos tail2 {
     my2 10 0.5 fold_p y2 s2b
     mref 10 0.5 fold_n ref s2a
     dummy 10 0.5 - - -
-}
+} {ref y2}
 
 # folding sinks, common centroid
 resistor 4 21.2 {sp_deg vss}
@@ -154,7 +154,7 @@ group pmos tail1 {
     mxs 10 0.5 fold_p xs s1b
     my1 10 0.5 fold_n y1 s1a
     dummy 10 0.5 - - -
-}
+} {y1 xs}
 resistor 8 9.58 {s1a tail1}
 resistor 8 9.58 {s1b tail1}
 group pmos vdd {
@@ -241,7 +241,8 @@ foreach output {xp1 xp2 z1p z2p z3p} {
     resistor 4 26.7 [list ${output}_deg vdd]
 }
 
-# loop nodes first, spaced off their neighbours
+# loop nodes first, spaced off their neighbours. The port and z- mirror lines run
+# side by side for hundreds of um, and vss shields part them.
 channel {
     {gn 0.3 0.8} {gp 0.3 0.8} {fold_p 0.3 0.8} {fold_n 0.3 0.8} {mirror 0.3 0.8}
     {x 0.3 0.8} {xs 0.3 0.8} {tail1 0.3 0.8} {tail2 0.3 0.8} s1a s1b s2a s2b
@@ -251,6 +252,8 @@ channel {
     sp_deg sn_deg qn_d qn_o qp_d qp_o qnd_deg qno_deg qpd_deg qpo_deg
     b0_deg b1_deg b5_deg b8_deg fold_level top_level stack_n stack_p xnr_deg xpr_deg
     vfn vfp vcf vcpf vcn vcp vbp ib
-    zp1 zp2 sink_d source_d zn y1 y2 ref
+    {shield 0.3 1.0} {zp1 0.3 1.0} {shield 0.3 1.0} {zp2 0.3 1.0} {shield 0.3 1.0} {sink_d 0.3 1.0}
+    {shield 0.3 1.0} {source_d 0.3 1.0} {shield 0.3 1.0} {zn 0.3 1.0} {shield 0.3 1.0} {y1 0.3 1.0}
+    {shield 0.3 1.0} {y2 0.3 1.0} {shield 0.3 1.0} {ref 0.3 1.0}
     {vdd 1.0 0.6} {vss 1.0 0.6}
 } {y1 y2 ref x xs zp1 zp2 zn ib vdd vss}

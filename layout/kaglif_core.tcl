@@ -105,8 +105,9 @@ proc finger {type w l drain gate source {tap ""}} {
     return $top
 }
 
-# fingers in one well or substrate region, with a tap strip over their gates
-proc group {type bulk fingers} {
+# fingers in one well or substrate region, with a tap strip over their gates. A vss
+# line runs down between neighbouring gate drops of two different guarded nets.
+proc group {type bulk fingers {guarded {}}} {
     global x base
     set left $x
     set top $base
@@ -115,12 +116,20 @@ proc group {type bulk fingers} {
     }
     set tap [expr {$top + 1.4}]
     set x [expr {$x + 1.0}]
+    set previous {}
     foreach {device w l drain gate source} $fingers {
+        set xc [expr {$x + $l / 2.0 + 0.59}]
         if {$device eq "dummy"} {
             finger $type $w $l $bulk $bulk $bulk $tap
-        } else {
-            finger $type $w $l $drain $gate $source
+            set previous {}
+            continue
         }
+        set high [finger $type $w $l $drain $gate $source]
+        lassign $previous net column end
+        if {$net ne "" && $net ne $gate && $net in $guarded && $gate in $guarded} {
+            pin vss metal4 [expr {($column + $xc) / 2.0}] [expr {max($end, $high) + 0.35}]
+        }
+        set previous [list $gate $xc $high]
     }
     set right [expr {$x - 0.1}]
     if {$type eq "pmos"} {
@@ -205,7 +214,10 @@ proc capacitor {size count top bottom {columns 1}} {
 # channel of metal3 tracks under the row, each entry a net (or a sense track such as
 # x1:s) with its width and the space above it. A track takes the highest level that it
 # clears in the order given, so the nets listed first sit next to their pins. Port and
-# sense tracks run on to the right edge, where the label sits.
+# sense tracks run on to the right edge, where the label sits. An entry "shield" puts a
+# vss track over the full length of the two tracks beside it, each on a level of its
+# own. A shield is tied to every vss drop that it crosses, and to a strap at the edge
+# when it runs that far.
 proc channel {tracks ports} {
     global pins x edges levels
     set edge [expr {$x + 2.0}]
@@ -213,7 +225,11 @@ proc channel {tracks ports} {
     set edges($cell) [expr {$edge + 0.25}]
     set levels($cell) {}
     set names {}
+    set count 0
+    set entries {}
     foreach entry $tracks {
+        if {[lindex $entry 0] eq "shield"} { set entry [lreplace $entry 0 0 vss:shield[incr count]] }
+        lappend entries $entry
         lappend names [lindex $entry 0]
     }
 
@@ -225,20 +241,39 @@ proc channel {tracks ports} {
         }
     }
 
-    # levels, from the top
-    set rows {}
-    foreach entry $tracks {
-        lassign $entry name width space
-        if {$width eq ""} { set width 0.3 }
-        if {$space eq ""} { set space 0.35 }
+    # spans, shields last
+    foreach name $names {
+        if {[string match vss:shield* $name]} continue
         set columns [expr {[dict exists $reach $name] ? [dict get $reach $name] : {}}]
         set net [lindex [split $name :] 0]
         set port [expr {$net in $ports && ($name eq $net || [string match *:s $name])}]
         if {$port} { lappend columns $edge }
         if {[llength $columns] == 0} { error "track $name has no pin" }
-        set x1 [expr {[tcl::mathfunc::min {*}$columns] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$columns] + 0.25}]
-        set row 0
+        dict set spans $name [list [expr {[tcl::mathfunc::min {*}$columns] - 0.25}] [expr {[tcl::mathfunc::max {*}$columns] + 0.25}] $port]
+    }
+    set shields {}
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        set name [lindex $names $i]
+        if {![string match vss:shield* $name]} continue
+        set sides [list [dict get $spans [lindex $names $i-1]] [dict get $spans [lindex $names $i+1]]]
+        set x1 [tcl::mathfunc::min [lindex $sides 0 0] [lindex $sides 1 0]]
+        set x2 [tcl::mathfunc::max [lindex $sides 0 1] [lindex $sides 1 1]]
+        dict set spans $name [list $x1 $x2 0]
+        lappend shields $name
+    }
+
+    # levels, from the top
+    set rows {}
+    for {set i 0} {$i < [llength $entries]} {incr i} {
+        lassign [lindex $entries $i] name width space
+        if {$width eq ""} { set width 0.3 }
+        if {$space eq ""} { set space 0.35 }
+        lassign [dict get $spans $name] x1 x2 port
+        set alone 0
+        foreach other [list $name [lindex $names $i-1] [lindex $names $i+1]] {
+            if {$other in $shields} { set alone 1 }
+        }
+        set row [expr {$alone ? [llength $rows] : 0}]
         while {$row < [llength $rows]} {
             set clear 1
             foreach span [lindex $rows $row] {
@@ -265,6 +300,32 @@ proc channel {tracks ports} {
         set y [expr {$y - $space - $width / 2.0}]
         set level($row) $y
         set y [expr {$y - $width / 2.0}]
+    }
+
+    # shields join every vss drop inside their span
+    set ties [dict create]
+    for {set i 0} {$i < [llength $pins]} {incr i} {
+        lassign [lindex $pins $i] nets layer px
+        if {"vss" ni $nets} continue
+        foreach name $shields {
+            lassign [dict get $spans $name] x1 x2
+            if {$px > $x1 + 0.25 && $px < $x2 - 0.25} {
+                lset pins $i 0 [concat [lindex $pins $i 0] $name]
+                dict incr ties $name
+            }
+        }
+    }
+    set strap {}
+    foreach name $shields {
+        if {[lindex [dict get $spans $name] 1] > $edge} {
+            lappend strap $name
+        } elseif {![dict exists $ties $name]} {
+            error "$name crosses no vss drop"
+        }
+    }
+    if {[llength $strap]} {
+        set py $level([lindex [dict get $placed [lindex $strap 0]] 0])
+        lappend pins [list [concat vss $strap] metal4 [expr {$edge - 1.0}] $py]
     }
 
     # drops from the pins, then the tracks

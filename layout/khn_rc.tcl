@@ -22,5 +22,6 @@ foreach ends {
 }
 
 channel {
-    x1 x1:s x2 x2:s x3 x3:s a c1 c2 vag:r vag:c vag {vss 1.0}
+    x1 x1:s {shield 0.3 1.0} {x2 0.3 1.0} x2:s {shield 0.3 1.0} {x3 0.3 1.0} x3:s {shield 0.3 1.0}
+    {a 0.3 1.0} {shield 0.3 1.0} {c1 0.3 1.0} {shield 0.3 1.0} {c2 0.3 1.0} vag:r vag:c vag {vss 1.0}
 } {a c1 c2 x1 x2 x3 vag vss}
