@@ -4,7 +4,8 @@ kaglif loop gains of the three x ports and the analog-ground buffer, in the filt
 
 vdd vdd 0 {vdd}
 
-* the filter as in kaglif and kaglif_core, with each sense pin reached through a break source
+* the filter of kaglif and kaglif_core, instance for instance and node for node, kept in step
+* with those netlists by hand; only each sense pin is reached through a break source
 xbias vdd 0 ib1 ib2 ib3 ib4 vref bias
 xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
 vbreak_vag vag vag_sense dc 0 ac {loop==4}
@@ -15,16 +16,21 @@ vbreak_x1 x1 x1_sense dc 0 ac {loop==1}
 vbreak_x2 x2 x2_sense dc 0 ac {loop==2}
 vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
 xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
-cw_a iin 0 40f
-cw_c1 c1 0 25f
-cw_c2 c2 0 25f
-cw_x1 x1 0 20f
-cw_x2 x2 0 20f
-cw_x3 x3 0 20f
-cw_vag vag 0 100f
-cw_ib1 ib1 0 30f
-cw_ib2 ib2 0 30f
-cw_ib3 ib3 0 30f
+
+* wire loads of wires.sp
+cw_a iin 0 49f
+cw_c1 c1 0 21f
+cw_c2 c2 0 26f
+cw_x1 x1 0 14f
+cw_x2 x2 0 7f
+cw_x3 x3 0 21f
+cw_hp ihp 0 20f
+cw_bp ibp 0 33f
+cw_lp ilp 0 45f
+cw_vag vag 0 120f
+cw_ib1 ib1 0 20f
+cw_ib2 ib2 0 29f
+cw_ib3 ib3 0 41f
 cw_ib4 ib4 0 30f
 cw_vref vref 0 20f
 
