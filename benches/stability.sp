@@ -18,19 +18,19 @@ vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
 xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
 
 * wire loads of wires.sp
-cw_a iin 0 49f
-cw_c1 c1 0 21f
+cw_a iin 0 54f
+cw_c1 c1 0 22f
 cw_c2 c2 0 26f
-cw_x1 x1 0 14f
-cw_x2 x2 0 7f
-cw_x3 x3 0 21f
-cw_hp ihp 0 20f
-cw_bp ibp 0 33f
-cw_lp ilp 0 45f
-cw_vag vag 0 120f
-cw_ib1 ib1 0 20f
-cw_ib2 ib2 0 29f
-cw_ib3 ib3 0 41f
+cw_x1 x1 0 34f
+cw_x2 x2 0 16f
+cw_x3 x3 0 43f
+cw_hp ihp 0 23f
+cw_bp ibp 0 37f
+cw_lp ilp 0 49f
+cw_vag vag 0 125f
+cw_ib1 ib1 0 23f
+cw_ib2 ib2 0 33f
+cw_ib3 ib3 0 45f
 cw_ib4 ib4 0 30f
 cw_vref vref 0 20f
 

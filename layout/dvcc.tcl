@@ -14,8 +14,8 @@ resistor 1 20 {vcn vcf 4}
 resistor 1 22.5 {fold_level vss 8}
 resistor 1 24 {vcpf vcp 8}
 resistor 1 25.5 {top_level vdd 6}
-resistor 1 8.35 {xnr_deg vss 2}
-resistor 1 8.35 {xpr_deg vdd 2}
+resistor 1 9.54 {xnr_deg vss 2}
+resistor 1 9.54 {xpr_deg vdd 2}
 
 # nmos bias
 group nmos vss {
@@ -106,20 +106,16 @@ group pmos vdd {
 resistor 8 9.58 {s2a tail2}
 resistor 8 9.58 {s2b tail2}
 group pmos tail2 {
-    dummy 10 0.5 - - -
-    mref 10 0.5 fold_n ref s2a
-    my2 10 0.5 fold_p y2 s2b
-    my2 10 0.5 fold_p y2 s2b
-    mref 10 0.5 fold_n ref s2a
-    mref 10 0.5 fold_n ref s2a
-    my2 10 0.5 fold_p y2 s2b
-    my2 10 0.5 fold_p y2 s2b
-    mref 10 0.5 fold_n ref s2a
-    mref 10 0.5 fold_n ref s2a
-    my2 10 0.5 fold_p y2 s2b
-    my2 10 0.5 fold_p y2 s2b
-    mref 10 0.5 fold_n ref s2a
-    dummy 10 0.5 - - -
+    dummy 12 0.5 - - -
+    mref 12 0.5 fold_n ref s2a
+    my2 12 0.5 fold_p y2 s2b
+    my2 12 0.5 fold_p y2 s2b
+    mref 12 0.5 fold_n ref s2a
+    mref 12 0.5 fold_n ref s2a
+    my2 12 0.5 fold_p y2 s2b
+    my2 12 0.5 fold_p y2 s2b
+    mref 12 0.5 fold_n ref s2a
+    dummy 12 0.5 - - -
 } {ref y2}
 
 # folding sinks, common centroid
@@ -140,20 +136,16 @@ resistor 4 21.2 {sn_deg vss}
 
 # y1/xs pair with its legs and tail
 group pmos tail1 {
-    dummy 10 0.5 - - -
-    my1 10 0.5 fold_n y1 s1a
-    mxs 10 0.5 fold_p xs s1b
-    mxs 10 0.5 fold_p xs s1b
-    my1 10 0.5 fold_n y1 s1a
-    my1 10 0.5 fold_n y1 s1a
-    mxs 10 0.5 fold_p xs s1b
-    mxs 10 0.5 fold_p xs s1b
-    my1 10 0.5 fold_n y1 s1a
-    my1 10 0.5 fold_n y1 s1a
-    mxs 10 0.5 fold_p xs s1b
-    mxs 10 0.5 fold_p xs s1b
-    my1 10 0.5 fold_n y1 s1a
-    dummy 10 0.5 - - -
+    dummy 12 0.5 - - -
+    my1 12 0.5 fold_n y1 s1a
+    mxs 12 0.5 fold_p xs s1b
+    mxs 12 0.5 fold_p xs s1b
+    my1 12 0.5 fold_n y1 s1a
+    my1 12 0.5 fold_n y1 s1a
+    mxs 12 0.5 fold_p xs s1b
+    mxs 12 0.5 fold_p xs s1b
+    my1 12 0.5 fold_n y1 s1a
+    dummy 12 0.5 - - -
 } {y1 xs}
 resistor 8 9.58 {s1a tail1}
 resistor 8 9.58 {s1b tail1}
@@ -163,7 +155,7 @@ group pmos vdd {
     mt1 8 1 tail1 vbp vdd
 }
 
-# folding cascodes and the class-ab nmos
+# folding cascodes, the class-ab nmos and the gp clamp
 group nmos vss {
     dummy 4 0.5 - - -
     mcp 4 0.5 mirror vcf fold_p
@@ -178,10 +170,12 @@ group nmos vss {
     mfn 2 0.5 gp vfn gn
     mfn 2 0.5 gp vfn gn
     mfn 2 0.5 gp vfn gn
+    mkp 2 0.5 vdd vcpf gp
 }
 
-# folding mirror with its cascodes, and the class-ab pmos
+# gn clamp, the class-ab pmos and the folding mirror with its cascodes
 group pmos vdd {
+    mkn 2 0.5 vss vcf gn
     mfp 4 0.5 gn vfp gp
     mfp 4 0.5 gn vfp gp
     mfp 4 0.5 gn vfp gp
@@ -205,16 +199,16 @@ group pmos vdd {
     dummy 6 0.5 - - -
 }
 
-resistor 2 25.5 {tp_deg vdd}
-resistor 2 25.5 {tn_deg vdd}
+resistor 2 32 {tp_deg vdd}
+resistor 2 32 {tn_deg vdd}
 capacitor 14 1 tp_deg vdd
 capacitor 14 1 tn_deg vdd
 
 # compensation
-resistor 1 20 {gn gn_comp}
-capacitor 13 1 gn_comp vss
-resistor 1 20 {gp gp_comp}
-capacitor 13 1 vdd gp_comp
+resistor 1 24 {gn gn_comp}
+capacitor 11 1 gn_comp vss
+resistor 1 24 {gp gp_comp}
+capacitor 11 1 vdd gp_comp
 
 # x and z units, common centroid with the x units innermost; the cascodes of both rows
 # meet in the middle, which keeps x, zp1 and zp2 short
@@ -233,12 +227,12 @@ proc output_row {type w l drains} {
 }
 
 foreach output {xn1 xn2 z1n z2n z3n} {
-    resistor 4 26.7 [list ${output}_deg vss]
+    resistor 4 30.55 [list ${output}_deg vss]
 }
 group nmos vss [output_row n 6 0.5 {x1 x x2 x z1 zp1 z2 zp2 z3 source_d}]
 group pmos vdd [output_row p 10 0.4 {x1 x x2 x z1 zp1 z2 zp2 z3 sink_d}]
 foreach output {xp1 xp2 z1p z2p z3p} {
-    resistor 4 26.7 [list ${output}_deg vdd]
+    resistor 4 30.55 [list ${output}_deg vdd]
 }
 
 # loop nodes first, spaced off their neighbours. The port and z- mirror lines run

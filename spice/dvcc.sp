@@ -26,10 +26,10 @@ xrs1a tail1 s1a vss rppd w=8u l=9.58u b=0 $ 320 ohm legs, more would add noise t
 xrs1b tail1 s1b vss rppd w=8u l=9.58u b=0
 xrs2a tail2 s2a vss rppd w=8u l=9.58u b=0
 xrs2b tail2 s2b vss rppd w=8u l=9.58u b=0
-xmy1 fold_n y1 s1a tail1 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 60 uA in moderate inversion, gate area for flicker noise
-xmxs fold_p xs s1b tail1 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xmref fold_n ref s2a tail2 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xmy1 fold_n y1 s1a tail1 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 60 uA in moderate inversion, 48 um keeps the fold nodes light for the x-loop margin
+xmxs fold_p xs s1b tail1 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xmref fold_n ref s2a tail2 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * folded cascode
 xmsp fold_p ib sp_deg vss sg13_hv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u $ 180 uA, 60 uA left for the cascode
@@ -40,8 +40,8 @@ xmcp mirror vcf fold_p vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=2
 xmcn gn vcf fold_n vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmtp top_p mirror tp_deg vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ short for a fast mirror pole
 xmtn top_n mirror tn_deg vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xrtp vdd tp_deg vss rppd w=2u l=25.5u b=0 $ degeneration takes the mirror's noise down
-xrtn vdd tn_deg vss rppd w=2u l=25.5u b=0
+xrtp vdd tp_deg vss rppd w=2u l=32u b=0 $ degeneration takes the mirror's noise down
+xrtn vdd tn_deg vss rppd w=2u l=32u b=0
 xctp tp_deg vdd cap_cmim w=14u l=14u $ bypasses the degeneration above the loop's crossing, so gp keeps up with gn
 xctn tn_deg vdd cap_cmim w=14u l=14u
 xmtpc mirror vcpf top_p vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ cascodes hold the mirror ratio while gp moves
@@ -53,54 +53,58 @@ xmfp gn vfp gp vdd sg13_hv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd
 xmb7 vfn vbp vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
 xmfnr vfn vfn stack_n vss sg13_hv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ a third of mfn at a third of its current
 xmxnr stack_n stack_n xnr_deg vss sg13_hv_nmos w=4.8u l=0.5u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u $ one fifth of the x stage sets 50 uA quiescent
-xrxnr xnr_deg vss vss rppd w=1u l=16.7u b=0 $ five times the x stage's degeneration
+xrxnr xnr_deg vss vss rppd w=1u l=19.08u b=0 $ five times the x stage's degeneration
 xmb8 vfp ib b8_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
 xrb8 b8_deg vss vss rppd w=1u l=95.8u b=0
 xmfpr vfp vfp stack_p vdd sg13_hv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ a third of mfp at a third of its current
 xmxpr stack_p stack_p xpr_deg vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one fifth of the x stage
-xrxpr vdd xpr_deg vss rppd w=1u l=16.7u b=0
+xrxpr vdd xpr_deg vss rppd w=1u l=19.08u b=0
+
+* output current limit
+xmkn vss vcf gn vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ clamps gn and gp far beyond full scale, so an overload cannot leave the filter in a limit cycle
+xmkp vdd vcpf gp vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * compensation
-xcgn gn_comp vss cap_cmim w=13u l=13u $ dominant pole, tracks rppd and cmim like the filter
-xrgn gn gn_comp vss rppd w=1u l=20u b=0 $ zero near 120 mhz, for margin at the x-loop crossing
-xcgp vdd gp_comp cap_cmim w=13u l=13u
-xrgp gp gp_comp vss rppd w=1u l=20u b=0
+xcgn gn_comp vss cap_cmim w=11u l=11u $ dominant pole, tracks rppd and cmim like the filter
+xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ zero near 130 mhz, for margin at the x-loop crossing
+xcgp vdd gp_comp cap_cmim w=11u l=11u
+xrgp gp gp_comp vss rppd w=1u l=24u b=0
 
 * x stage, two output units, so each z copy carries half the x current
 xmxp1 xp1_s gp xp1_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA quiescent
-xrxp1 vdd xp1_deg vss rppd w=4u l=26.7u b=0 $ 1.75 kohm, gm rs near 0.45, so rppd sets the copy ratio
+xrxp1 vdd xp1_deg vss rppd w=4u l=30.55u b=0 $ 2 kohm, gm rs near 0.5, so rppd sets the copy ratio
 xmxp2 xp2_s gp xp2_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xrxp2 vdd xp2_deg vss rppd w=4u l=26.7u b=0
+xrxp2 vdd xp2_deg vss rppd w=4u l=30.55u b=0
 xmxpc1 x vcp xp1_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cascoded like the z copies, so both see one drain voltage
 xmxpc2 x vcp xp2_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmxnc1 x vcn xn1_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmxnc2 x vcn xn2_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmxn1 xn1_s gn xn1_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ wide and degenerated for flicker noise and matching
-xrxn1 xn1_deg vss vss rppd w=4u l=26.7u b=0
+xrxn1 xn1_deg vss vss rppd w=4u l=30.55u b=0
 xmxn2 xn2_s gn xn2_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xrxn2 xn2_deg vss vss rppd w=4u l=26.7u b=0
+xrxn2 xn2_deg vss vss rppd w=4u l=30.55u b=0
 
 * z+ copies, one unit each
 xmz1p z1p_s gp z1p_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xrz1p vdd z1p_deg vss rppd w=4u l=26.7u b=0
+xrz1p vdd z1p_deg vss rppd w=4u l=30.55u b=0
 xmz1pc zp1 vcp z1p_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmz1nc zp1 vcn z1n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmz1n z1n_s gn z1n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xrz1n z1n_deg vss vss rppd w=4u l=26.7u b=0
+xrz1n z1n_deg vss vss rppd w=4u l=30.55u b=0
 xmz2p z2p_s gp z2p_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xrz2p vdd z2p_deg vss rppd w=4u l=26.7u b=0
+xrz2p vdd z2p_deg vss rppd w=4u l=30.55u b=0
 xmz2pc zp2 vcp z2p_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmz2nc zp2 vcn z2n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmz2n z2n_s gn z2n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xrz2n z2n_deg vss vss rppd w=4u l=26.7u b=0
+xrz2n z2n_deg vss vss rppd w=4u l=30.55u b=0
 
 * z- from a copy through degenerated mirrors, whose gain the resistor ratio sets
 xmz3p z3p_s gp z3p_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xrz3p vdd z3p_deg vss rppd w=4u l=26.7u b=0
+xrz3p vdd z3p_deg vss rppd w=4u l=30.55u b=0
 xmz3pc sink_d vcp z3p_s vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xmz3nc source_d vcn z3n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xmz3n z3n_s gn z3n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
-xrz3n z3n_deg vss vss rppd w=4u l=26.7u b=0
+xrz3n z3n_deg vss vss rppd w=4u l=30.55u b=0
 xmqnd qn_d sink_d qnd_deg vss sg13_hv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ diode side of the nmos mirror
 xmqndc sink_d vcn qn_d vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ low-voltage cascode, so both sides see one drain voltage
 xrqnd qnd_deg vss vss rppd w=4u l=22.84u b=0 $ 1.5 kohm, ten times 1/gm, sets the mirror gain
