@@ -27,6 +27,87 @@ Input noise of the conveyor
 Noise of the X and Z devices
    After those changes the push-pull X-stage and Z devices are the largest sources, 24 nA for each NMOS and 19 nA for each PMOS at fast, 85 C, 3.6 V. The loop copies the X-stage noise to every Z output, and each replica adds its own. A lower class-AB quiescent current (39 uA instead of 53 uA) took the fast corner from 87 to 82 nA but moved the bias-step row to 3.03 %, so it was not kept. Degeneration of these devices would push them into triode at the 112 uA peak of a class-AB half. The noise row is open, and the output stage needs a lower-noise form (less transconductance for its current) that keeps its headroom.
 
+Conveyor revision
+-----------------
+
+The conveyor was redesigned once, against the noise, offset, distortion and margin of the first design. Every figure in this section comes from `signoff sim` on the schematic, with the run named, unless it says extracted.
+
+Noise budget
+   The budget was taken at fast, 85 C, 3.6 V, the worst point, from the noise components of the noise testbench summed by mechanism (power, nA squared). The components add up exactly to the circuit total, so the table is checked against it. The device totals that ngspice prints for the kit's compiled devices overstate (an rppd's total is about 1.58 times its thermal component in power), so they are not used.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mechanism
+        - First design
+        - Revised
+        - What moved it
+      * - Z+ copies
+        - 2098
+        - 700
+        - copies at half the X current, 2 kOhm degeneration, wider devices (flicker 1238 to 145)
+      * - X stage
+        - 1673
+        - 329
+        - the same, and the X noise is copied to each output at half weight
+      * - input devices
+        - 1218
+        - 721
+        - 48 um devices at 60 uA instead of 20 um at 40 uA
+      * - Z- replica
+        - 658
+        - 218
+        - as the Z+ copies
+      * - folding sinks
+        - 641
+        - 439
+        - 180 uA sinks with 0.25 V of rppd degeneration, folded current 60 uA
+      * - Z- mirrors
+        - 463
+        - 367
+        - 1.5 kOhm degeneration, mirror gain set by the resistor ratio
+      * - R2 to R4
+        - 317
+        - 176
+        - halved with the copies (k = 0.5), each two parallel 4.1 kOhm units
+      * - input legs
+        - 216
+        - 239
+        - unchanged 320 Ohm
+      * - fold cascodes and mirror
+        - 178
+        - 169
+        - degeneration bypassed above the loop's crossing
+      * - R1
+        - 105
+        - 114
+        - unchanged 4.1 kOhm
+      * - class-AB control and bias
+        - 75
+        - 64
+        -
+      * - total
+        - 87.4 nA
+        - 59.5 nA
+        -
+
+   The revision cut the transistor share from about 7100 to 3200 nA squared and the resistors R2 to R4 by half. Halving every transistor source alone would have left about 67 nA, so the current scaling at the Z outputs carried the rest.
+
+Cascode biases that did not track the output devices
+   With the old weak-diode cascode biases, lifted and lowered for the degenerated output units, the slow corner had margin but at tt and fast the folding cascodes, the mirror cascodes and the Z- mirror cascodes sat 0.3 to 0.55 V below saturation (100 uA peak, 2 MHz). The diode voltages move with temperature and process differently from the gate voltages of the wide output devices. Every cascode bias now comes from a replica of its cascode at the cascode's current density over a fixed rppd drop from a rail, so the fold nodes and the mirror sources sit at set levels. The worst margin went to -0.09 V or better at slow, tt and fast.
+
+X-loop margin after the revision
+   The first revised conveyor reached only 44 to 50 degrees on the HP loop (pm_x1 at fast, -40 C, 3.6 V), because U1's Z+ copy returns through C1 to its own Y2 input and takes about 11 degrees at the crossing. Larger compensation (13 um capacitors, 5.2 kOhm zero) gave 65 to 70 degrees, but see the next entry. 48 um input devices (instead of 60 um) and 11 um capacitors give 64.5 degrees on the schematic.
+
+Limit cycle after an overload
+   With 13 um compensation capacitors the startup row failed at -40 C (999 us at slow, 3.0 V, and no result within 30 minutes at fast), and a 1 mA, 100 ns pulse into the input left the whole filter in a full-scale oscillation at 9 MHz at 3.0 V, with C1 and C2 swinging by 2 to 3 V. The conveyors' output currents have no limit, so once the inputs are overdriven their gn and gp nodes run to the rails and recover too slowly to hold the loop. The first design (9 um capacitors) has the same limit cycle after the pulse at fast, -40 C, 3.6 V, and only its start-up missed it. A clamp on each of gn and gp (an sg13_hv_pmos from gn to vss on vcf, an sg13_hv_nmos from vdd to gp on vcpf) now limits the output current far beyond full scale. With 11 um capacitors and the clamps the filter settles after the pulse at every corner tried, while 13 um capacitors still oscillate with the clamps. The overload testbench and its row keep this case, and the planted fault that removes the clamps must fail it.
+
+Distortion after the revision
+   THD is worst at slow, 85 C, 3.0 V, where X falls furthest below VAG and the NMOS X and Z units and their cascodes share the least headroom. Attempts at that point: the Z- mirrors without cascodes on their diode side (-43.0 dBc, second harmonic), with diode cascodes on the output cascode biases (-43.5 dBc, second harmonic -48, third -47.7), with the diode cascodes on intermediate biases (second harmonic -52 dBc but third -40.8), 1.2 to 1.5 kOhm output degeneration instead of 2 kOhm (-45.1 to -45.5 dBc, but 60 nA of noise), 2 um Z- mirror devices (-41.5 dBc) and a lower class-AB quiescent current (-46.3 dBc, but only 48.7 degrees on the HP loop). The design keeps 2 kOhm and the diode cascodes, at -44.5 dBc there, and the row stays open.
+
+Bias-step shift after the revision
+   The shift follows the compensation: 2.3 % with 13 um capacitors, 3.1 to 3.2 % with 9 um ones, 2.9 % with 11 um ones (tt, 20 % steps). Lower bias raises the corner, because the slower X loops add phase at f0. The row is met, but not with the 2.5 % that the revision aimed for.
+
 Filter
 ------
 
