@@ -1,0 +1,473 @@
+#!/usr/bin/env tclsh
+
+namespace eval crossings {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable config crossings/kaglif.toml
+    variable table doc/crossings_table.rst
+    variable out build/crossings
+    variable number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+
+    # each block's shortest bench with thd added, and the figures each bench must print.
+    # any other figure that a bench prints goes into the table too
+    variable block_benches {dvcc_block ac stability startup thd}
+    variable figures {
+        dvcc_block {dvcc_ugf_mhz dvcc_pm_deg dvcc_noise_1mhz_nv dvcc_noise_10mhz_nv dvcc_supply_ua}
+        ac {f3db_mhz gain_1mhz_db peak_db f0_mhz}
+        stability {pm_x1_deg pm_x2_deg pm_x3_deg pm_vag_deg ugf_x1_mhz ugf_x2_mhz ugf_x3_mhz ugf_vag_mhz}
+        startup {settle_us}
+        thd {thd_dbc thd_h2_dbc thd_h3_dbc}
+        full_scale {fs20_lp_ua fs20_small_ua fs20_error_db fs20_spread_ua fs20_lp25_ua fs20_small25_ua
+            fs20_error25_db fs20_spread25_ua fs20_c1_high_v fs20_c1_low_v fs20_limit_ua fs20_limit_open}
+        headroom {margin_worst_v margin_devices margin_below_zero}
+    }
+
+    # name, words, corner, settings for --at, benches, extra options
+    variable runs {
+        slow_hot {slow devices, wcs passives, 85 C, 3.0 V} slow_hot {} block {}
+        fast_cold {fast devices, bcs passives, -40 C, 3.0 V} fast_cold {} block {}
+        slow_bcs_cold_low {slow devices, bcs passives, -40 C, 3.0 V} slow_bcs {temp=-40 vdd=3.0} block {}
+        slow_bcs_cold_high {slow devices, bcs passives, -40 C, 3.6 V} slow_bcs {temp=-40 vdd=3.6} block {}
+        slow_bcs_hot_low {slow devices, bcs passives, 85 C, 3.0 V} slow_bcs {temp=85 vdd=3.0} block {}
+        slow_bcs_hot_high {slow devices, bcs passives, 85 C, 3.6 V} slow_bcs {temp=85 vdd=3.6} block {}
+        fast_wcs_cold_low {fast devices, wcs passives, -40 C, 3.0 V} fast_wcs {temp=-40 vdd=3.0} block {}
+        fast_wcs_cold_high {fast devices, wcs passives, -40 C, 3.6 V} fast_wcs {temp=-40 vdd=3.6} block {}
+        fast_wcs_hot_low {fast devices, wcs passives, 85 C, 3.0 V} fast_wcs {temp=85 vdd=3.0} block {}
+        fast_wcs_hot_high {fast devices, wcs passives, 85 C, 3.6 V} fast_wcs {temp=85 vdd=3.6} block {}
+        full_scale_slow {full-scale tone at 20 MHz, slow devices, wcs passives, -40 C, 3.0 V} slow {} full_scale {}
+        full_scale_fast {full-scale tone at 20 MHz, fast devices, bcs passives, 85 C, 3.6 V} fast {} full_scale {}
+        headroom_slow {headroom of the conveyor output devices in the THD case, slow devices, wcs passives, -40 C, 3.0 V} slow {} headroom {--schematic}
+    }
+}
+
+proc crossings::read_rows {path} {
+    # row name of each figure, from the configuration's [[spec]] entries
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set rows {}
+    set in_spec 0
+    set name ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set in_spec [expr {$line eq {[[spec]]}}]
+            set name ""
+            continue
+        }
+        if {!$in_spec} {
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
+            set name $value
+        } elseif {[regexp {^figure\s*=\s*"([^"]+)"} $line -> value]} {
+            if {$name eq ""} {
+                error "$path: a \[\[spec\]\] gives its figure before its name"
+            }
+            dict set rows $value $name
+        }
+    }
+    if {![dict size $rows]} {
+        error "$path holds no \[\[spec\]\] rows"
+    }
+    return $rows
+}
+
+proc crossings::command {name corner settings benches options} {
+    variable config
+    variable out
+    set words [list signoff sim $config {*}$benches --corner $corner]
+    foreach setting $settings {
+        lappend words --at $setting
+    }
+    lappend words {*}$options -j 2 --out $out/$name
+    return $words
+}
+
+proc crossings::read_figures {folder} {
+    # every "name = number" line of the run's log and of its post script
+    variable number
+    set figures {}
+    foreach log {run.log post.log} {
+        set path [file join $folder $log]
+        if {![file isfile $path]} {
+            continue
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp "^\\s*(\[a-z\]\[a-z0-9_\]*)\\s*=\\s*($number)\\s*\$" $line -> name value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    return $figures
+}
+
+proc crossings::run_folder {name bench} {
+    variable out
+    set folders [glob -nocomplain -types d [file join $out $name spec $bench *]]
+    if {[llength $folders] != 1} {
+        error "$bench left [llength $folders] run folders under $out/$name, not one"
+    }
+    lindex $folders 0
+}
+
+proc crossings::row_status {output} {
+    # verdict and limit of each row, from lines such as
+    # "row corner, met on the schematic: 15.2644 MHz (at least 14, at most 26) at slow_hot"
+    set statuses {}
+    foreach line [split $output \n] {
+        if {[regexp {^row ([A-Za-z0-9_]+), ([^:]+): \S+ (\S+) \(([^)]*)\)} $line -> row status unit limit]} {
+            set status [string map {{ on the schematic} {}} $status]
+            dict set statuses $row [list $status "$limit $unit"]
+        } elseif {[regexp {^row ([A-Za-z0-9_]+), ([^:]+):} $line -> row status]} {
+            dict set statuses $row [list $status ""]
+        }
+    }
+    return $statuses
+}
+
+proc crossings::summaries {output benches} {
+    # signoff voids a run on an ngspice error or a failed post script, and its log can still
+    # hold figures printed before the error, so only a bench whose summary line lists figures counts
+    set summaries {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) [^:]+: (.*)$} $line -> bench summary] && $bench in $benches} {
+            dict lappend summaries $bench $summary
+        }
+    }
+    set problems {}
+    foreach bench $benches {
+        set lines [expr {[dict exists $summaries $bench] ? [dict get $summaries $bench] : {}}]
+        if {[llength $lines] != 1} {
+            lappend problems "signoff printed [llength $lines] summary lines for $bench, not one"
+        } elseif {![regexp {^\w+=\S+(, \w+=\S+)*( and [0-9]+ more)?$} [lindex $lines 0]]} {
+            lappend problems "signoff reports $bench as: [lindex $lines 0]"
+        }
+    }
+    return $problems
+}
+
+proc crossings::run {name corner settings benches options} {
+    variable figures
+    variable out
+
+    # no log of an earlier run may stand in for this one
+    file delete -force [file join $out $name]
+    set words [command $name $corner $settings $benches $options]
+    puts "crossings: $name: [join $words]"
+    set start [clock milliseconds]
+    set failed [catch {exec {*}$words 2>@1} output]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts $output
+    puts [format "crossings: %s took %.0f s" $name $seconds]
+
+    # signoff sim also ends in failure when a row is missed, which is a result and not a failure
+    set statuses [row_status $output]
+    set result [dict create words $words statuses $statuses benches {} problems {}]
+    set missed 0
+    dict for {row verdict} $statuses {
+        if {![string match met* [lindex $verdict 0]]} {
+            incr missed
+        }
+    }
+    if {$failed && !$missed} {
+        dict lappend result problems "the command ended in failure with no row missed"
+    }
+    foreach problem [summaries $output $benches] {
+        dict lappend result problems $problem
+    }
+    foreach bench $benches {
+        if {[catch {read_figures [run_folder $name $bench]} printed]} {
+            dict lappend result problems $printed
+            set printed {}
+        }
+        set wanted [dict get $figures $bench]
+        if {$bench eq "headroom"} {
+            set devices {}
+            foreach figure [dict keys $printed] {
+                if {[regexp {^margin_xu[0-9]+_.+_v$} $figure]} {
+                    lappend devices $figure
+                }
+            }
+            if {![llength $devices]} {
+                dict lappend result problems "headroom printed no device margin"
+            } elseif {[dict exists $printed margin_devices]
+                    && [llength $devices] != [dict get $printed margin_devices]} {
+                dict lappend result problems "headroom printed [llength $devices] device margins\
+                    for [dict get $printed margin_devices] devices"
+            }
+            lappend wanted {*}$devices
+        }
+        set values {}
+        foreach figure $wanted {
+            if {[dict exists $printed $figure]} {
+                dict set values $figure [dict get $printed $figure]
+            } else {
+                dict set values $figure ""
+                dict lappend result problems "$bench printed no $figure"
+            }
+        }
+        dict for {figure value} $printed {
+            if {![dict exists $values $figure]} {
+                dict set values $figure $value
+            }
+        }
+        dict set result benches $bench $values
+    }
+    return $result
+}
+
+proc crossings::status {rows statuses bench figure value} {
+    if {$value eq ""} {
+        return "no value"
+    }
+    if {![dict exists $rows $bench.$figure]} {
+        return "no row"
+    }
+    set row [dict get $rows $bench.$figure]
+    if {![dict exists $statuses $row]} {
+        return "row $row not judged"
+    }
+    lassign [dict get $statuses $row] status limit
+    if {$limit eq ""} {
+        return "$status ($row)"
+    }
+    return "$status ($row, $limit)"
+}
+
+proc crossings::margin_table {margins} {
+    # smallest vds - vdsat in V, one row a device, one column a conveyor
+    set conveyors {}
+    dict for {device columns} $margins {
+        foreach conveyor [dict keys $columns] {
+            if {$conveyor ni $conveyors} {
+                lappend conveyors $conveyor
+            }
+        }
+    }
+    set width [expr {int(70 / [llength $conveyors])}]
+    set lines [list "Smallest vds - vdsat of each device over the record, in V. Devices on a Z output that" \
+        "kaglif_core returns to a rail are left out." ""]
+    lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 30 [join [lrepeat [llength $conveyors] $width]]" ""
+    lappend lines "   * - Device (margin in V)"
+    foreach conveyor $conveyors {
+        lappend lines "     - $conveyor"
+    }
+    dict for {device columns} $margins {
+        lappend lines "   * - $device"
+        foreach conveyor $conveyors {
+            set value [expr {[dict exists $columns $conveyor] ? [dict get $columns $conveyor] : "left out"}]
+            lappend lines "     - $value"
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc crossings::bench_files {} {
+    # deck and post script of each [[bench]] of the configuration
+    variable config
+    set channel [open $config r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set files {}
+    set in_bench 0
+    set name ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set in_bench [expr {$line eq {[[bench]]}}]
+            set name ""
+            continue
+        }
+        if {!$in_bench} {
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
+            set name $value
+        } elseif {$name ne "" && [regexp {^(deck|post)\s*=\s*"([^"]+)"} $line -> key value]} {
+            dict set files $name $key $value
+        }
+    }
+    return $files
+}
+
+proc crossings::deck_paths {deck} {
+    # the deck and every file it includes, followed through the includes
+    set paths {}
+    set pending [list [file normalize $deck]]
+    while {[llength $pending]} {
+        set pending [lassign $pending path]
+        if {$path in $paths || ![file isfile $path]} {
+            continue
+        }
+        lappend paths $path
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.inc(lude)?\s+"?([^"\s]+)"?} $line -> - included]} {
+                lappend pending [file normalize [file join [file dirname $path] $included]]
+            }
+        }
+    }
+    return $paths
+}
+
+proc crossings::sources {} {
+    # every cell, and each deck and script that one of the runs reads, by path.
+    # benches that no run uses are left out, because other work edits them during the runs
+    variable root
+    variable config
+    variable runs
+    variable block_benches
+    set paths [glob -nocomplain spice/*.sp]
+    lappend paths $config tools/crossings.tcl
+    set files [bench_files]
+    foreach {name words corner settings group options} $runs {
+        foreach bench [expr {$group eq "block" ? $block_benches : [list $group]}] {
+            if {![dict exists $files $bench deck]} {
+                error "$config has no deck for $bench"
+            }
+            foreach path [deck_paths [dict get $files $bench deck]] {
+                if {[string match $root/* $path]} {
+                    lappend paths [string range $path [string length $root/] end]
+                }
+            }
+            if {[dict exists $files $bench post]} {
+                foreach word [dict get $files $bench post] {
+                    if {[file isfile $word]} {
+                        lappend paths $word
+                    }
+                }
+            }
+        }
+    }
+
+    set contents {}
+    foreach path [lsort -unique $paths] {
+        set channel [open $path r]
+        dict set contents $path [read $channel]
+        close $channel
+    }
+    return $contents
+}
+
+proc crossings::changed {before after} {
+    set paths {}
+    dict for {path text} $before {
+        if {![dict exists $after $path] || [dict get $after $path] ne $text} {
+            lappend paths $path
+        }
+    }
+    return $paths
+}
+
+proc crossings::revision {} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        return "The project tree has no readable commit."
+    }
+    set edited {}
+    catch {
+        foreach line [split [exec git status --porcelain -uall -- spice benches tools crossings] \n] {
+            lappend edited [lindex $line end]
+        }
+    }
+    if {![llength $edited]} {
+        return "The runs were made on commit $commit."
+    }
+    return "The runs were made on commit $commit, with these files changed or added: [join $edited {, }]."
+}
+
+proc crossings::write_table {path results rows revision changed} {
+    variable runs
+    set lines [list \
+        ".. generated by tools/crossings.tcl (make crossings) from crossings/kaglif.toml, not edited by hand" \
+        "" $revision ""]
+    if {[llength $changed]} {
+        lappend lines "Run failure: [join $changed {, }] changed while the runs were going, so the runs do not share one design." ""
+    }
+    foreach {name words corner settings group options} $runs {
+        set result [dict get $results $name]
+        set title "Run $name"
+        set sentence "[string toupper [string index $words 0]][string range $words 1 end]."
+        lappend lines $title [string repeat ~ [string length $title]] "" $sentence ""
+        lappend lines "::" "" "   [join [dict get $result words]]" ""
+        foreach problem [dict get $result problems] {
+            lappend lines "Run failure: $problem." ""
+        }
+        lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 16 30 16 38" ""
+        lappend lines "   * - Testbench" "     - Figure" "     - Value" "     - Row"
+        set margins {}
+        dict for {bench values} [dict get $result benches] {
+            dict for {figure value} $values {
+                if {[regexp {^margin_(xu[0-9]+)_(.+)_v$} $figure -> conveyor device]} {
+                    dict set margins $device $conveyor $value
+                    continue
+                }
+                set shown [expr {$value eq "" ? "none" : $value}]
+                set judged [status $rows [dict get $result statuses] $bench $figure $value]
+                lappend lines "   * - $bench" "     - $figure" "     - $shown" "     - $judged"
+            }
+        }
+        lappend lines ""
+        if {[dict size $margins]} {
+            lappend lines {*}[margin_table $margins]
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
+
+proc crossings::main {} {
+    variable root
+    variable config
+    variable table
+    variable runs
+    variable block_benches
+
+    cd $root
+    if {![file isfile $config]} {
+        error "$config not found"
+    }
+    set rows [read_rows $config]
+    set revision [revision]
+    set before [sources]
+
+    set results {}
+    set failures 0
+    set start [clock milliseconds]
+    foreach {name words corner settings group options} $runs {
+        set benches [expr {$group eq "block" ? $block_benches : [list $group]}]
+        set result [run $name $corner $settings $benches $options]
+        dict set results $name $result
+        if {[llength [dict get $result problems]]} {
+            incr failures
+        }
+    }
+    # an edit to a cell or deck during the runs would leave a record of two designs
+    set changed [changed $before [sources]]
+    write_table $table $results $rows $revision $changed
+    puts [format "crossings: %d runs in %.0f s, table in %s" \
+        [expr {[llength $runs] / 6}] [expr {([clock milliseconds] - $start) / 1000.0}] $table]
+
+    if {[llength $changed]} {
+        error "[join $changed {, }] changed during the runs"
+    }
+    if {$failures} {
+        error "$failures of [expr {[llength $runs] / 6}] runs did not print all their figures"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {crossings::main} message]} {
+        puts stderr "crossings: $message"
+        exit 1
+    }
+}
