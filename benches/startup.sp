@@ -17,6 +17,7 @@ set worst = 0
 set working = 1
 
 * final values come from an operating point at full supply, checked against the design window
+save v(vdd) v(vag) v(xdut.xbias.s2)
 op
 * the bias core current shows as the drop across its 5.85 kohm source resistor
 let core_ua = v(xdut.xbias.s2)/5850*1e6
@@ -34,7 +35,7 @@ foreach ramp_time 1u 100u
   alterparam ramp = $ramp_time
   reset
   let stop_time = $ramp_time + 20u
-  tran 10n $&stop_time uic
+  tran 50n $&stop_time uic
   let ramp_end = $ramp_time
   let bias_out = abs(v(xdut.xbias.s2)/$bias_final - 1) gt 0.05
   let vag_out = abs(v(vag)/$vag_final - 1) gt 0.05

@@ -14,7 +14,7 @@ ireject dac_ref iin dc 0 sin(0 {tone} 100meg)
 
 .control
 save i(vmlp)
-tran 0.05n 2u 0 0.05n
+tran 0.2n 2u 0 0.2n
 
 * fourier sums over two whole 2 mhz periods after 1 us of settling
 let lp = i(vmlp)
