@@ -108,6 +108,55 @@ Distortion after the revision
 Bias-step shift after the revision
    The shift follows the compensation: 2.3 % with 13 um capacitors, 3.1 to 3.2 % with 9 um ones, 2.9 % with 11 um ones (tt, 20 % steps). Lower bias raises the corner, because the slower X loops add phase at f0. The row is met, but not with the 2.5 % that the revision aimed for.
 
+Extracted conveyor in the filter
+   The extracted cells lose several degrees of X-loop margin in the filter against the schematic at fast, -40 C, 3.6 V: pm_x1 falls from 62.0 to 54.8 degrees and pm_x3 from 59.6 to 55.2 degrees (`signoff sim signoff/kaglif.toml stability --corner fast --at temp=-40 --at vdd=3.6`), while one extracted conveyor alone on its block testbench keeps 66.8 degrees. The same point leaves the extracted filter in the limit cycle after the overload pulse (1993 mV of C2 swing from 3 to 4 us, overload testbench), which the schematic does not show. Both were tried against the compensation by editing the two compensation devices of each conveyor in the extracted netlist of that run and rerunning its deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors, zero resistor
+        - pm_x1
+        - pm_x3
+        - C2 swing after the pulse
+      * - 11 um, 24 um (as drawn)
+        - 54.8 deg
+        - 55.2 deg
+        - 1993 mV
+      * - 10 um, 24 um
+        - 49.5 deg
+        - 55.6 deg
+        - 0.0000003 mV
+      * - 9 um, 24 um
+        - not run
+        - not run
+        - 0.0000003 mV
+      * - 11 um, 30 um
+        - 52.0 deg
+        - 55.2 deg
+        - 2001 mV
+      * - 11 um, 36 um
+        - 47.9 deg
+        - 55.3 deg
+        - 2003 mV
+      * - 10 um, 30 um
+        - 48.1 deg
+        - 55.7 deg
+        - 0.0000003 mV
+      * - 11 um, 18 um
+        - 54.5 deg
+        - 55.1 deg
+        - not run
+      * - 10 um, 18 um
+        - 48.4 deg
+        - 55.6 deg
+        - 0.0000003 mV
+      * - 12 um, 20 um
+        - 60.6 deg
+        - 54.6 deg
+        - not run
+
+   In the cycle C1 swings from 0.05 to 3.0 V and node A from 0.57 to 2.26 V, so U1's input pairs, which carry the whole of V(A) - V(C1), are fully steered. The limit is then U1's input range, as for the full-scale tone at 20 MHz (doc/crossings.rst), more than the compensation. Clamps of twice the width (4 um) leave the limit cycle in place (1889 mV). With the drawn values a pulse of 200 uA (twice full scale) settles, and pulses of 300, 400 and 700 uA end in the same cycle (1993 mV). The overload wants smaller capacitors and the HP loop larger ones, and no pair of values meets both on the extracted cells, so the drawn values stay and the pm_x1 and overload_recovery rows are open. The loss lies in the drawn wiring and junctions of gn, gp and the fold nodes, which the compensation cannot buy back. Because the overload row fails without any fault, the planted fault that removes the clamps (caught on the schematic, 2847 mV at fast, -40 C, 3.6 V) is left out of the configuration until the row passes.
+
 Filter
 ------
 
