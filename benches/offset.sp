@@ -15,14 +15,15 @@ meas tran lp_current avg i(vmlp) from=1.5u to=2u
 let ilp_offset_ua = lp_current*1e6
 echo "ilp_offset_ua = $&ilp_offset_ua"
 
-* the offset split by conveyor. u1 and u2 set the r1 current through the dc levels of a and c1,
-* and u3's part is what its z+ output leaves over against its z- output into a
+* the offset split by conveyor, the three parts adding up to it. u1 and u2 set the r1 current
+* through the dc levels of a and c1, and u3's part is what its z+ output leaves over against
+* its z- output into a
 meas tran a_level avg v(iin) from=1.5u to=2u
 meas tran c1_level avg v(xdut.xcore.c1) from=1.5u to=2u
 meas tran vag_level avg v(vag) from=1.5u to=2u
-let offset_u1_ua = (a_level - c1_level)/4100*1e6
-let offset_u2_ua = (c1_level - vag_level)/4100*1e6
-let offset_u3_ua = ilp_offset_ua + offset_u1_ua + offset_u2_ua
+let offset_u1_ua = (c1_level - a_level)/4100*1e6
+let offset_u2_ua = (vag_level - c1_level)/4100*1e6
+let offset_u3_ua = ilp_offset_ua - offset_u1_ua - offset_u2_ua
 echo "offset_u1_ua = $&offset_u1_ua"
 echo "offset_u2_ua = $&offset_u2_ua"
 echo "offset_u3_ua = $&offset_u3_ua"
