@@ -5,7 +5,7 @@ CORNER ?= tt
 .PHONY: sim test tcl-tests signoff
 
 # one bench at one corner, for design work
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 tcl-tests:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan later added three cases (R1 to R3). Each row gives the failing case, its severity, what was done about it and the bench, row or run that covers it. Severity is the reviewers' own.
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan later added three cases (R1 to R3), and a review of the first working filter's figures added R4 to R15. Each row gives the failing case, its severity, what was done about it and the bench, row or run that covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D3
      - The noise budget missed the C2-node path, the Z copies of X-stage noise and the three push-pull pairs of Z-. Recomputed 47 nA typical, about 60 nA at fast and hot.
      - serious
-     - R1 = R3 = R4 = 4.1 kOhm, NMOS Z- mirror devices 2 um long, folded-cascode sinks degenerated with rppd. The row is not met yet (see the README).
-     - noise row at every corner and combination. The noise bench writes every device contribution to its run folder.
+     - R1 = R3 = R4 = 4.1 kOhm, NMOS Z- mirror devices 2 um long, folded-cascode sinks degenerated with rppd. The conveyor revision (R4) took the worst point from 87.4 nA to 59.5 nA on the schematic, and the extracted cells give 60.7 and 60.8 nA at fast, 85 C (3.0 and 3.6 V).
+     - noise row at every corner and combination. The noise bench writes every noise component to its run folder and prints the share of each cell.
    * - D4
      - 6 nV/rtHz of input noise needs about 105 uA per input device, 10.5 mW in all.
      - serious
@@ -50,13 +50,13 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D7
      - With input pairs in weak inversion the X-loop bandwidth scales with current and a 20 % bias step moves the corner 2.6 to 4 %.
      - serious
-     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.9 %.
+     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.20 % on the extracted cells.
      - corner_bias_step row
    * - D8
      - U1's pairs carry all of V(C1) as a differential voltage, 0.29 to 0.39 V at f0, where an undegenerated pair steers fully at 0.14 V.
      - moderate
-     - The pairs run 40 uA each at about 0.2 V of overdrive with 1 kOhm rppd legs. Their transfer cancels between the two pairs, so only the loop gain falls at full steering.
-     - A 100 uA peak transient at 20 MHz at slow and fast is a later run (crossings).
+     - The pairs run 60 uA a device in moderate inversion with 320 Ohm rppd legs. Their transfer cancels between the two pairs, so only the loop gain falls at full steering. At 20 MHz the range is not enough for full scale (R7).
+     - runs full_scale_slow and full_scale_fast of doc/crossings.rst
    * - D9
      - A Fourier taken over the last period of the two-tone transient leaks about 4 uA of the 2 MHz tone into the 100 MHz bin.
      - moderate
@@ -75,5 +75,65 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - R3
      - Only noise and corner were to be simulated again from the extracted core, and x and xs merge into one node once extracted, so the stability bench could not break the loop.
      - serious
-     - The drawn core will be extracted as separate dvcc and khn_rc cells so that x and xs stay separate ports, and gain, THD, tones and stability run on the extracted view too. Not built yet.
-     - listed in signoff/pending until the layout exists
+     - dvcc and khn_rc are listed with their layouts in signoff/kaglif.toml and extracted as separate cells, so x and xs stay separate ports and every testbench simulates the extracted cells. The wiring between them keeps estimated loads taken from the drawn core's routes (benches/wires.sp).
+     - every row of `signoff run signoff/kaglif.toml`
+   * - R4
+     - The noise was 61 to 87 nA against 60 nA. At fast, 85 C, 3.6 V flicker gave about 44 of 87.4 nA, the undegenerated NMOS X and Z devices ranked first, and halving every transistor source alone would leave about 67 nA.
+     - serious
+     - A written noise budget at the worst point (doc/failures.rst, Conveyor revision), then one revision: Z copies at half the X current with R2 to R4 halved, output units with 2 kOhm rppd degeneration (gm Rs near 0.5) and more gate area, folding sinks at 180 uA with 0.25 V of degeneration, and wider input devices. The schematic reaches 59.5 nA at the worst point. The extracted cells give 60.7 and 60.8 nA at fast, 85 C (3.0 and 3.6 V), so the row stays open.
+     - noise row at every corner and combination
+   * - R5
+     - pm_x1 was 56.8 deg at fast, -40 C, 3.6 V, and drawn wiring on gn, gp and X would take several degrees.
+     - serious
+     - Compensation redone for the new gate load, 48 um input devices that keep the fold nodes light. The schematic gives 62.0, 62.4 and 59.6 deg (pm_x1 to pm_x3) at fast, -40 C, 3.6 V, and one extracted conveyor alone keeps 66.8 deg (pm_conveyor). In the filter the extracted cells give 54.8 deg for pm_x1 at fast, -40 C, 3.6 V and 52.2 deg for pm_x3 at fast, 85 C, 3.0 V, and no compensation value meets both this row and the overload row (doc/failures.rst, Extracted conveyor in the filter).
+     - pm_x1 to pm_x3 in `signoff run signoff/kaglif.toml`, pm_conveyor in `signoff run signoff/kaglif_core.toml`
+   * - R6
+     - corner_bias_step was 2.89 % against 3 %.
+     - moderate
+     - The compensation sets the shift (2.3 % with 13 um capacitors, 2.9 % with 11 um ones on the schematic). The extracted cells give 2.20 %.
+     - corner_bias_step
+   * - R7
+     - At 20 MHz a 100 uA peak tone drives U1's pairs past their range, because they carry the whole C1 swing.
+     - serious
+     - Not mended. The LP output leaves the small-signal response by -3.1 dB at slow and +7.0 dB at fast, while 25 uA follows it within 0.08 dB. The largest tone within 1 dB is 48 uA peak at slow and 81 uA at fast. The case is listed in signoff/pending.
+     - runs full_scale_slow and full_scale_fast of doc/crossings.rst
+   * - R8
+     - The offset sigma was 7.2 uA against the 2 uA stretch row, from short undegenerated replicas.
+     - moderate
+     - Degenerated output units with more gate area, and degenerated Z- mirrors. The extracted cells give 2.09 uA over 20 samples at tt, and the offset testbench splits the LP offset by conveyor (README).
+     - offset_sigma, 20 fixed-seed samples
+   * - R9
+     - The LP response flattens near -48 dB from 400 to 700 MHz, by a path not yet known.
+     - minor
+     - Found on the extracted cells at tt, 27 C, 3.3 V. Node A is U3's Z- output, and the gate-drain capacitance of its output cascodes (about 7 fF on the NMOS side and 5.5 fF on the PMOS side) couples it onto U3's cascode bias nets vcn and vcp, which carry no decoupling. Those nets gate every cascode of U3, so the signal reaches ilp through the Z+ cascodes and through gn and gp. The response falls at only 15 to 20 dB a decade from 150 to 800 MHz (-50.6 dB at 400 MHz, -55.0 dB at 700 MHz, within 0.5 dB of the schematic). Driving U3's Z- cascode gates from a copy of the bias that A cannot reach moves 500 MHz from -52.5 to -69.8 dB, and the 100 MHz rejection by no more than 0.6 dB. No fix is made, because the two-tone rejection at 100 MHz is 30.8 dB or more on the extracted cells. A few pF of decoupling on vcn and vcp would remove the path, which was tried with ideal capacitors only.
+     - ac testbench on the extracted cells, `signoff sim signoff/kaglif.toml ac --corner tt --at temp=27 --at vdd=3.3`, with probes and one change at a time in copies of its deck
+   * - R10
+     - Output degeneration against headroom: X falls to about 0.75 V at slow, -40 C, 3.0 V while the NMOS half carries its peak.
+     - serious
+     - 2 kOhm degeneration (gm Rs near 0.5) and cascode biases taken from replicas over fixed drops. At the THD peak three of 72 output devices and cascodes leave saturation by at most 16 mV (U3's NMOS X units), and U1 keeps 139 mV.
+     - run headroom_slow of doc/crossings.rst
+   * - R11
+     - THD was 3 to 4 dB worse at 3.6 V, because VAG sits above the next stage's input and the Z+ copy works at another drain voltage than X.
+     - moderate
+     - Z- from degenerated mirrors whose gain the resistor ratio sets, with cascodes on both sides. On the extracted cells 3.6 V is at most 0.6 dB worse than 3.0 V at every process corner and temperature (-45.1 against -45.7 dBc at slow, -40 C) and 1.0 to 1.6 dB better at 85 C. The row is still missed at both supplies (signoff/pending).
+     - thd row at 3.0 V and 3.6 V
+   * - R12
+     - The drawn core needs its own analog configuration, with bias outside it, kaglif_core checked for the wiring between cells, and no ideal elements in the product netlists.
+     - serious
+     - signoff/kaglif_core.toml lists dvcc, khn_rc and kaglif_core, the block testbench takes the bias by .include, and the estimated wire capacitors live in benches/wires.sp. DRC is clean and LVS matches for all three cells, and the planted layout fault (xs joined to the wrong resistor) fails LVS of kaglif_core.
+     - `signoff run signoff/kaglif_core.toml`
+   * - R13
+     - The noise ranking named devices inside khn_rc, which extraction renumbers.
+     - moderate
+     - The ranking sums the noise components by cell prefix (U1, U2, U3, khn_rc, buffer, bias), so it runs on the extracted cells.
+     - noise testbench in `signoff run signoff/kaglif.toml`
+   * - R14
+     - A command testbench gets only the cells it lists, so a model testbench listing dvcc alone cannot build the comparison filter.
+     - moderate
+     - Not built yet. The model testbench will list dvcc, khn_rc, vag_buffer and bias.
+     - listed in signoff/pending with the model
+   * - R15
+     - The per-device noise totals that ngspice prints for the kit's compiled devices overstate (an rppd's total is 1.58 times its thermal component in power), so a budget from the printout overstates the resistors.
+     - moderate
+     - The budget and the ranking use the noise components, which add up to the circuit total. The README's per-resistor figures are restated from the components.
+     - noise testbench, budget in doc/failures.rst

@@ -2,7 +2,7 @@
 
 KAGLIF is a current-mode second-order lowpass filter with a 20 MHz corner for the IHP SG13G2 process, built on the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos) for a 3.0 to 3.6 V supply from -40 to 85 C. It smooths the output current of the pilot-tone DAC in the transmit section of an optical-link chip. The filter is a current-mode KHN biquad of differential voltage current conveyors (DVCCs) whose only passives are grounded rppd resistors and cap_cmim capacitors, so its corner is set by passives and not by a transconductance. The HP, BP and LP outputs are high-impedance Z currents.
 
-With the conveyor relations V(X) - V(REF) = V(Y1) - V(Y2) and I(Z+) = -I(Z-) = I(X), the LP transfer is
+With the conveyor relations V(X) - V(REF) = V(Y1) - V(Y2) and I(Z+) = -I(Z-) = k I(X), and with R2 to R4 standing for their resistance divided by k, the LP transfer is
 
     I(LP)/iin = w0^2 / (s^2 + s/(C1 R2) + w0^2)
     w0 = sqrt(R1/(R2 R3 R4 C1 C2))      Q = sqrt(R1 R2 C1/(R3 R4 C2))
@@ -29,52 +29,73 @@ and the LP gain at DC is exactly the ratio of U3's two Z gains, whatever the res
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaglif.toml` on the schematic (junction areas and estimated wire loads, no layout yet), with the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) corners, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. The tt column gives the range over the typical corner's four combinations. Rows that are not met stand in signoff/pending with their reason.
+Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml`, in which dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
 
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
-| function_pass_tt (2 MHz tone, 3.3 V, 27 C) | -0.04 dB | -0.04 dB | at least -3 dB | met |
-| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 32.0 dB | 32.0 dB | at least 20 dB | met |
-| function_pass | -0.07 to -0.03 dB | -0.09 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
-| function_reject | 31.6 to 32.9 dB | 27.6 dB, fast, -40 C, 3.0 V | at least 20 dB | met |
-| corner | 18.7 to 18.9 MHz | 15.2 MHz (slow, 85 C, 3.6 V) to 23.7 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
-| corner_bias_step (3.3 V, 27 C) | 2.89 % | 2.89 % | at most 3 % | met |
-| gain (1 MHz) | -0.07 to -0.04 dB | -0.08 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
-| noise (1 kHz to 20 MHz, .noise) | 66 to 81 nA rms | 87.4 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
-| thd (100 uA peak, 2 MHz) | -49.5 to -45.1 dBc | -42.0 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
-| pm_x1 | 60.3 to 62.6 deg | 56.8 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
-| pm_x2 | 60.2 to 60.5 deg | 59.1 deg, fast, -40 C, 3.0 V | at least 55 deg | met |
-| pm_x3 | 61.1 to 62.6 deg | 60.3 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
-| pm_vag | 74.8 to 75.3 deg | 73.5 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
-| startup (1 us and 100 us ramps) | 0.25 to 0.47 us | 0.57 us, slow, -40 C, 3.0 V | at most 10 us | met |
-| power (3.3 V, 27 C) | 7.04 mW | 7.04 mW | at most 9 mW | met |
-| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 7.22 uA | 7.22 uA | at most 2 uA | missed, gates nothing |
-| noise_stretch | 66 to 81 nA rms | 87.4 nA rms | at most 40 nA rms | missed, gates nothing |
-| thd_stretch | -49.5 to -45.1 dBc | -42.0 dBc | at most -55 dBc | missed, gates nothing |
+| function_pass_tt (2 MHz tone, 3.3 V, 27 C) | 0.02 dB | 0.02 dB | at least -3 dB | met |
+| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 35.8 dB | 35.8 dB | at least 20 dB | met |
+| function_pass | 0.01 to 0.05 dB | 0.002 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
+| function_reject | 35.5 to 35.9 dB | 30.8 dB, fast, 85 C, 3.0 V | at least 20 dB | met |
+| corner | 18.2 to 18.6 MHz | 15.1 MHz (slow, 85 C, 3.0 V) to 22.9 MHz (fast, -40 C, 3.6 V) | 14 to 26 MHz | met |
+| corner_bias_step (3.3 V, 27 C) | 2.20 % | 2.20 % | at most 3 % | met |
+| gain (1 MHz) | -0.02 to 0.02 dB | -0.02 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
+| noise (1 kHz to 20 MHz, .noise) | 43.7 to 55.7 nA rms | 60.8 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
+| thd (100 uA peak, 2 MHz) | -47.8 to -44.2 dBc | -43.1 dBc, slow, 85 C, 3.0 V | at most -46 dBc | pending |
+| pm_x1 | 59.7 to 62.2 deg | 54.8 deg, fast, -40 C, 3.6 V | at least 55 deg | pending |
+| pm_x2 | 60.1 to 61.2 deg | 58.2 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
+| pm_x3 | 53.8 to 57.0 deg | 52.2 deg, fast, 85 C, 3.0 V | at least 55 deg | pending |
+| pm_vag | 76.8 to 77.0 deg | 76.4 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
+| startup (1 us and 100 us ramps) | 0.29 to 0.50 us | 0.63 us, slow, -40 C, 3.0 V | at most 10 us | met |
+| power (3.3 V, 27 C) | 6.76 mW | 6.76 mW | at most 9 mW | met |
+| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 2.09 uA | 2.09 uA | at most 2 uA | missed, gates nothing |
+| noise_stretch | 43.7 to 55.7 nA rms | 60.8 nA rms | at most 40 nA rms | missed, gates nothing |
+| thd_stretch | -47.8 to -44.2 dBc | -43.1 dBc | at most -55 dBc | missed, gates nothing |
+| overload_recovery (own row, 1 mA for 100 ns) | 1933 mV at -40 C, 3.6 V, below 0.00001 mV elsewhere | 1993 mV, fast, -40 C, 3.6 V | at most 1 mV | pending |
 | model_corner | | | at most 3 % | pending, the model is not built yet |
 
-At tt, -40 C and 3.0 V the ac testbench gives f0 = 17.5 MHz from the BP edges, BP at f0 of 1.8 dB and HP at f0 of -3.5 dB, with 0.11 dB of LP peaking. The three largest noise contributors there are the Z+ replica and X-stage NMOS devices of U2 and the Z+ replica NMOS of U3 (19.4 to 19.6 nA each), and R1 and R2 contribute 11.0 and 11.3 nA, which shows that the rppd resistors make noise in .noise.
+The schematic of the same design gives 59.3 nA of noise at fast, 85 C, 3.6 V and 62.0, 62.4 and 59.6 deg on the three X loops at fast, -40 C, 3.6 V (`signoff sim signoff/kaglif.toml noise` and `stability` with `--schematic` at those points). The drawn wiring and junctions take 7 degrees from pm_x1 there, while one extracted conveyor alone keeps 66.8 deg (pm_conveyor, `signoff run signoff/kaglif_core.toml`). At -40 C an overload of three times full scale or more leaves the extracted filter in a rail-to-rail limit cycle, with C1 swinging from rail to rail and U1's input pairs fully steered. doc/failures.rst records both, with the compensation values tried.
 
-The conveyor alone (dvcc_block testbench, bias block feeding it, 4.1 kOhm and 20 fF at X, `make sim BENCH=dvcc_block`) reaches the following, against first-cut targets of 400 MHz, 60 degrees, 10 nV/rtHz and 0.5 mA:
+At fast, 85 C, 3.6 V the noise testbench splits the 60.8 nA by cell from the noise components, which add up to the total: U1 30.5 nA, U2 31.2 nA, U3 38.0 nA, khn_rc 17.8 nA, bias 4.9 nA and vag_buffer 2.6 nA. The written budget of doc/failures.rst, taken from the components of the schematic at that point, gives R1 10.7 nA and R2 to R4 together 13.3 nA. The device totals that ngspice prints for the kit's compiled devices overstate an rppd by 1.58 times in power, so they are not used.
+
+The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. Over the 20 samples the sigmas are 1.20 uA (U1), 0.95 uA (U2) and 0.96 uA (U3), with 2.09 uA in all. Within U1 and U2 the input-referred offset (input pairs, folding sinks and folding mirror, 3.4 to 3.7 mV sigma) weighs a little more than the Z+ copy against the X stage, as a run of a copy of the offset testbench on the schematic showed (printing the levels of X1 and X2 as well). Without mismatch the LP output sits at -2.2 uA (schematic, tt), because A settles 7 mV above VAG.
+
+Full scale is not held at 20 MHz. A 25 uA peak tone at 20 MHz follows the small-signal response within 0.08 dB at slow and fast, while 100 uA leaves it by -3.1 dB (slow) and +7.0 dB (fast). The largest tone within 1 dB at 20 MHz is 48 uA peak at slow and 81 uA at fast (runs full_scale_slow and full_scale_fast of doc/crossings.rst). No other frequency has been run. The crossings of devices, passives, temperature and supply, and the drain-to-source margins of the output devices at the THD peak, are recorded in doc/crossings.rst.
+
+The conveyor alone (dvcc_block testbench, its bias taken from the bias block, 2.05 kOhm and 20 fF at X) gives on the extracted cell:
 
 | corner | supply current | X-loop unity gain | phase margin | input noise at 1 MHz |
 |---|---|---|---|---|
-| tt | 600 uA | 217 MHz | 68.5 deg | 22.7 nV/rtHz |
-| slow | 444 uA | 192 MHz | 74.2 deg | 20.5 nV/rtHz |
-| fast | 811 uA | 213 MHz | 65.2 deg | 24.2 nV/rtHz |
+| tt | 476 to 673 uA | 113 to 141 MHz | 74.1 to 75.3 deg | 15.3 to 19.9 nV/rtHz |
+| slow | 417 to 590 uA | 94 to 116 MHz | 80.3 to 80.9 deg | 16.1 to 20.8 nV/rtHz |
+| fast | 551 to 779 uA | 133 to 172 MHz | 66.8 to 70.0 deg | 14.6 to 18.8 nV/rtHz |
 
-These come from `signoff sim signoff/kaglif.toml dvcc_block --corner CORNER` on the schematic at each corner's own temperature and supply.
+Each range covers -40 and 85 C at 3.0 and 3.6 V, from `signoff sim signoff/kaglif_core.toml dvcc_block --corner CORNER`.
+
+## Layout
+
+layout/kaglif_core.tcl draws dvcc and khn_rc from the PDK's Magic device generators and assembles kaglif_core from three dvcc instances and khn_rc (layout/dvcc.tcl, layout/khn_rc.tcl, layout/assembly.tcl). `make layout` writes build/gds/, which is never committed. The input pairs and the X and Z output devices stand in common-centroid rows with dummies, R1 to R4 are interdigitated 4.1 kOhm units, C1 and C2 are built from one 0.47 pF unit, and CVAG lies under the VAG star. Signal tracks between the cells are shielded by vss tracks.
+
+| cell | area |
+|---|---|
+| dvcc | 52,390 um^2 |
+| khn_rc | 50,420 um^2 |
+| kaglif_core | 353,420 um^2 (about 1055 um by 334 um) |
+
+![kaglif_core](doc/layout.png)
+
+doc/layout.png is written by layout/plot.tcl. signoff/kaglif_core.toml checks DRC with the PDK's KLayout deck and LVS for all three cells, so the wiring between the cells is checked too, and holds pm_conveyor on the extracted conveyor. A planted fault (tests/faults/xs_sense_wrong_resistor.patch) joins one conveyor's sense line to the wrong resistor and must fail LVS of kaglif_core. `make rules` runs the project's own LU.b and wide-metal spacing checks (tools/rules.tcl) on the built core.
 
 ## Use
 
 Two commands do all the work on a machine that has the tools below:
 
-    make sim                # the filter on transistors at the typical corner (two-tone testbench)
-    make test               # the Tcl tests, then the whole sign-off
+    make sim                # the drawn filter at the typical corner (two-tone testbench)
+    make test               # the Tcl tests, the layout rules, then the whole sign-off
 
-`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages.
+`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/). `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. `signoff run signoff/kaglif.toml` took 28 minutes on 8 cores here, most of it in the transient testbenches on the extracted cells.
 
-The project needs `signoff`, the sign-off command of this design environment, together with ngspice, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
+The project needs `signoff`, the sign-off command of this design environment, together with ngspice, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
 ## Architecture
 
@@ -83,25 +104,26 @@ The loop uses three instances of one conveyor cell (U1 summer and HP, U2 BP inte
 | cell | file | contents |
 |---|---|---|
 | kaglif | spice/kaglif.sp | top: kaglif_core, vag_buffer and bias |
-| kaglif_core | spice/kaglif_core.sp | U1 to U3 and khn_rc, with estimated wire loads |
-| dvcc | spice/dvcc.sp | two PMOS pairs (Y1, XS) and (REF, Y2) with rppd legs, folded cascode, floating class-AB control, cascoded push-pull X stage, cascoded Z replicas (zp1, zp2) and Z- through cascoded mirrors |
-| khn_rc | spice/khn_rc.sp | R1 to R4 (rppd), C1 and C2 (cap_cmim), CVAG (four 7.5 pF cap_cmim) |
+| kaglif_core | spice/kaglif_core.sp | U1 to U3 and khn_rc, the drawn core |
+| dvcc | spice/dvcc.sp | two PMOS pairs (Y1, XS) and (REF, Y2) at 60 uA a device with 320 Ohm rppd legs, folded cascode with degenerated sinks and mirror, cascode biases from replicas over fixed rppd drops, floating class-AB control, an X stage of two push-pull units with 2 kOhm rppd degeneration, Z+ copies (zp1, zp2) of one unit each, Z- through degenerated mirrors, and clamps on gn and gp far beyond full scale |
+| khn_rc | spice/khn_rc.sp | R1 (4.1 kOhm rppd), R2 to R4 (two 4.1 kOhm units each), C1 and C2 (2 and 8 units of 0.47 pF cap_cmim), CVAG (25 units of 1.2 pF) |
 | vag_buffer | spice/vag_buffer.sp | single-stage class-AB transconductor, output pole dominant on CVAG, 600 uA peak |
 | bias | spice/bias.sp | constant-gm beta multiplier on rppd with start-up, four 20 uA outputs and vref = 0.4 vdd |
 
-The conveyor's X loop is compensated by cap_cmim capacitors with an rppd zero on its two driver nodes, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. Each conveyor draws about 0.6 mA. Three planned values changed after the first ac run and are recorded in doc/failures.rst:
+Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.05 kOhm, so the filter sees R/k = 4.1 kOhm in the transfer above and w0, Q and every node voltage are those of 4.1 kOhm with whole copies. The noise of R2 to R4 and of the output stage then reaches the outputs at half the power. The X loop is compensated by cap_cmim capacitors with an rppd zero on the two driver nodes gn and gp, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. Each conveyor draws 0.42 to 0.78 mA over the corners. Values that changed from the plan are recorded in doc/failures.rst:
 
 | item | planned | built | reason |
 |---|---|---|---|
-| R2 | 1.85 kOhm | 4.1 kOhm | all three X loops get the same load and bandwidth, and Q is set by C1/C2 |
-| C1, C2 | 3.0 pF each | 1.16 pF, 3.54 pF | passive f0 19.1 MHz and Q 0.57, re-centred with the conveyors and the DAC model |
+| R2 | 1.85 kOhm | 2.05 kOhm with Z copies at half the X current (4.1 kOhm seen by the filter) | all three X loops get the same load and bandwidth, Q is set by C1/C2, and the copies halve the noise of R2 to R4 |
+| R3, R4 | 4.1 kOhm | 2.05 kOhm, as R2 | the same current scaling |
+| C1, C2 | 3.0 pF each | 0.94 pF, 3.76 pF | passive f0 20.6 MHz and Q 0.5, which leaves room for the conveyors' excess phase |
 | VAG | 1.2 V | 0.4 vdd (1.2 to 1.44 V) | a divider of the bias block, so the PMOS pairs keep their headroom at 3.0 V |
 
-The stability testbench builds the filter from its blocks with a break source between each drive pin and its sense pin (x and xs of each conveyor, out and sense of vag_buffer), because the product netlist joins them at the resistor.
+The stability testbench builds the filter from the same cells as kaglif_core with a break source between each drive pin and its sense pin (x and xs of each conveyor, out and sense of vag_buffer), because the product netlist joins them at the resistor.
 
 ## Testbenches
 
-Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean current source with 200 kOhm and 0.3 pF to a 1.2 V bench source, and each output drives 1 kOhm and 0.5 pF to a 1.2 V bench source. Source and load resistors are noiseless.
+Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean current source with 200 kOhm and 0.3 pF to a 1.2 V bench source, and each output drives 1 kOhm and 0.5 pF to a 1.2 V bench source (benches/fixture.sp). Source and load resistors are noiseless. The extracted runs shunt every node with 1 TOhm (rshunt), because the floating pieces of drawn metal otherwise make the operating point take minutes of gmin stepping at -40 C.
 
 | testbench | figures |
 |---|---|
@@ -113,6 +135,9 @@ Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean curre
 | stability | pm and unity-gain frequency of each loop, the smallest margin over every 0 dB crossing from 1 kHz to 5 GHz |
 | startup | settle_us for supply ramps of 1 us and 100 us from a discharged circuit, against an operating point checked against its design window |
 | power | power_mw, idle, averaged over a transient |
-| offset | ilp_offset_ua, 20 fixed-seed mismatch samples |
+| offset | ilp_offset_ua, 20 fixed-seed mismatch samples, and its parts offset_u1_ua to offset_u3_ua |
+| overload | ripple_mv, the swing of C2 from 3 to 4 us after a 1 mA, 100 ns pulse into the input |
+| dvcc_block | one conveyor with its X resistor: X-loop margin and unity gain, input noise, supply current |
+| full_scale, headroom | the 20 MHz full-scale tone and the output devices' drain-to-source margins, run by `make crossings` only |
 
 A planted fault (tests/faults/startup_pullup_off.patch) turns the start-up pull-up of the bias off, and the startup row must fail with it. The design review is kept in doc/design_review.rst.
