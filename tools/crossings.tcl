@@ -39,32 +39,42 @@ namespace eval crossings {
     }
 }
 
-proc crossings::read_rows {path} {
-    # row name of each figure, from the configuration's [[spec]] entries
+proc crossings::entries {path kind} {
+    # the quoted keys of every [[kind]] entry of a configuration, one dict an entry
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
 
-    set rows {}
-    set in_spec 0
-    set name ""
+    set entries {}
+    set entry ""
     foreach line $lines {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            set in_spec [expr {$line eq {[[spec]]}}]
-            set name ""
-            continue
-        }
-        if {!$in_spec} {
-            continue
-        }
-        if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
-            set name $value
-        } elseif {[regexp {^figure\s*=\s*"([^"]+)"} $line -> value]} {
-            if {$name eq ""} {
-                error "$path: a \[\[spec\]\] gives its figure before its name"
+            if {$entry ne ""} {
+                lappend entries [lindex $entry 1]
             }
-            dict set rows $value $name
+            set entry [expr {$line eq "\[\[$kind\]\]" ? [list open {}] : ""}]
+            continue
+        }
+        if {$entry ne "" && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            lset entry 1 [dict replace [lindex $entry 1] $key $value]
+        }
+    }
+    if {$entry ne ""} {
+        lappend entries [lindex $entry 1]
+    }
+    return $entries
+}
+
+proc crossings::read_rows {path} {
+    # row name of each figure, from the configuration's [[spec]] entries
+    set rows {}
+    foreach entry [entries $path spec] {
+        if {[dict exists $entry figure]} {
+            if {![dict exists $entry name]} {
+                error "$path: a \[\[spec\]\] gives its figure without a name"
+            }
+            dict set rows [dict get $entry figure] [dict get $entry name]
         }
     }
     if {![dict size $rows]} {
@@ -270,27 +280,15 @@ proc crossings::margin_table {margins} {
 proc crossings::bench_files {} {
     # deck and post script of each [[bench]] of the configuration
     variable config
-    set channel [open $config r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set files {}
-    set in_bench 0
-    set name ""
-    foreach line $lines {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set in_bench [expr {$line eq {[[bench]]}}]
-            set name ""
+    foreach entry [entries $config bench] {
+        if {![dict exists $entry name]} {
             continue
         }
-        if {!$in_bench} {
-            continue
-        }
-        if {[regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
-            set name $value
-        } elseif {$name ne "" && [regexp {^(deck|post)\s*=\s*"([^"]+)"} $line -> key value]} {
-            dict set files $name $key $value
+        foreach key {deck post} {
+            if {[dict exists $entry $key]} {
+                dict set files [dict get $entry name] $key [dict get $entry $key]
+            }
         }
     }
     return $files
