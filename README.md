@@ -54,7 +54,7 @@ Every figure in the first table comes from one run of `signoff run signoff/kagli
 | overload_recovery (own row, 1 mA for 100 ns) | 1933 mV at -40 C, 3.6 V, below 0.00001 mV elsewhere | 1993 mV, fast, -40 C, 3.6 V | at most 1 mV | pending |
 | model_corner | | | at most 3 % | pending, the model is not built yet |
 
-The schematic of the same design gives 59.3 nA of noise at fast, 85 C, 3.6 V and 62.0, 62.4 and 59.6 deg on the three X loops at fast, -40 C, 3.6 V (`signoff sim signoff/kaglif.toml noise` and `stability` with `--schematic` at those points). The drawn wiring and junctions take 7 degrees from pm_x1 there, while one extracted conveyor alone keeps 66.8 deg (pm_conveyor, `signoff run signoff/kaglif_core.toml`). At -40 C an overload of three times full scale or more leaves the extracted filter in a rail-to-rail limit cycle, with C1 swinging from rail to rail and U1's input pairs fully steered. doc/failures.rst records both, with the compensation values tried.
+The schematic of the same design gives 59.3 nA of noise at fast, 85 C, 3.6 V and 62.0, 62.4 and 59.6 deg on the three X loops at fast, -40 C, 3.6 V (`signoff sim signoff/kaglif.toml noise` and `stability` with `--schematic` at those points). The drawn wiring and junctions take 7 degrees from pm_x1 there, while one extracted conveyor alone keeps 66.8 deg (pm_conveyor, `signoff run signoff/kaglif_core.toml`). At -40 C the 1 mA overload leaves the extracted filter in a rail-to-rail limit cycle at four of six points, with C1 swinging from rail to rail and U1's input pairs fully steered, and at fast, -40 C, 3.6 V a pulse of 300 uA (three times full scale) already does so, while 200 uA settles. doc/failures.rst records both, with the compensation values tried.
 
 At fast, 85 C, 3.6 V the noise testbench splits the 60.8 nA by cell from the noise components, which add up to the total: U1 30.5 nA, U2 31.2 nA, U3 38.0 nA, khn_rc 17.8 nA, bias 4.9 nA and vag_buffer 2.6 nA. The written budget of doc/failures.rst, taken from the components of the schematic at that point, gives R1 10.7 nA and R2 to R4 together 13.3 nA. The device totals that ngspice prints for the kit's compiled devices overstate an rppd by 1.58 times in power, so they are not used.
 
