@@ -85,7 +85,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - R5
      - pm_x1 was 56.8 deg at fast, -40 C, 3.6 V, and drawn wiring on gn, gp and X would take several degrees.
      - serious
-     - Compensation redone for the new gate load, 48 um input devices that keep the fold nodes light. The schematic gives 62.0, 62.4 and 59.6 deg (pm_x1 to pm_x3) at fast, -40 C, 3.6 V, and one extracted conveyor alone keeps 66.8 deg (pm_conveyor). In the filter the extracted cells give 54.8 deg for pm_x1 at fast, -40 C, 3.6 V and 52.2 deg for pm_x3 at fast, 85 C, 3.0 V, and no compensation value meets both this row and the overload row (doc/failures.rst, Extracted conveyor in the filter).
+     - Compensation redone for the new gate load, 48 um input devices that keep the fold nodes light. The schematic gives 62.0, 62.4 and 59.6 deg (pm_x1 to pm_x3) at fast, -40 C, 3.6 V, and one extracted conveyor alone keeps 66.8 deg (pm_conveyor). In the filter the extracted cells give 54.8 deg for pm_x1 at fast, -40 C, 3.6 V and 52.2 deg for pm_x3 at fast, 85 C, 3.0 V, and no compensation value tried meets both this row and the overload row (doc/failures.rst, Extracted conveyor in the filter).
      - pm_x1 to pm_x3 in `signoff run signoff/kaglif.toml`, pm_conveyor in `signoff run signoff/kaglif_core.toml`
    * - R6
      - corner_bias_step was 2.89 % against 3 %.
