@@ -155,7 +155,7 @@ Extracted conveyor in the filter
         - 54.6 deg
         - not run
 
-   In the cycle C1 swings from 0.05 to 3.0 V and node A from 0.57 to 2.26 V, so U1's input pairs, which carry the whole of V(A) - V(C1), are fully steered. The limit is then U1's input range, as for the full-scale tone at 20 MHz (doc/crossings.rst), more than the compensation. Clamps of twice the width (4 um) leave the limit cycle in place (1889 mV). With the drawn values a pulse of 200 uA (twice full scale) settles, and pulses of 300, 400 and 700 uA end in the same cycle (1993 mV). The overload wants smaller capacitors and the HP loop larger ones, and no pair of values tried meets both on the extracted cells (12 um capacitors were run on the stability testbench only), so the drawn values stay and the pm_x1 and overload_recovery rows are open. The loss lies in the drawn wiring and junctions of gn, gp and the fold nodes, which the compensation cannot buy back. Because the overload row fails without any fault, the planted fault that removes the clamps (caught on the schematic, 2847 mV at fast, -40 C, 3.6 V) is left out of the configuration until the row passes.
+   In the cycle C1 swings from 0.05 to 3.0 V and node A from 0.57 to 2.26 V, so U1's input pairs, which carry the whole of V(A) - V(C1), are fully steered. This points to U1's input range, as for the full-scale tone at 20 MHz (doc/crossings.rst), rather than to the compensation alone. Clamps of twice the width (4 um) leave the limit cycle in place (1889 mV). With the drawn values a pulse of 200 uA (twice full scale) settles, and pulses of 300, 400 and 700 uA end in the same cycle (1993 mV). The overload wants smaller capacitors and the HP loop larger ones, and no pair of values tried meets both on the extracted cells (12 um capacitors were run on the stability testbench only), so the drawn values stay and the pm_x1 and overload_recovery rows are open. The margin is lost to the drawn wiring and junctions, and the nodes that carry the loss were not isolated. Because the overload row fails without any fault, the planted fault that removes the clamps (caught on the schematic, 2847 mV at fast, -40 C, 3.6 V) is left out of the configuration until the row passes.
 
 Filter
 ------
