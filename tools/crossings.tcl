@@ -39,29 +39,39 @@ namespace eval crossings {
     }
 }
 
+proc crossings::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc crossings::block_set {group} {
+    # the benches of one run: the block benches, or the one bench that names the group
+    variable block_benches
+    expr {$group eq "block" ? $block_benches : [list $group]}
+}
+
 proc crossings::entries {path kind} {
     # the quoted keys of every [[kind]] entry of a configuration, one dict an entry
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set entries {}
-    set entry ""
-    foreach line $lines {
+    set inside 0
+    foreach line [split [read_text $path] \n] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
-            if {$entry ne ""} {
-                lappend entries [lindex $entry 1]
+            if {$inside} {
+                lappend entries $entry
             }
-            set entry [expr {$line eq "\[\[$kind\]\]" ? [list open {}] : ""}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
+            set entry {}
             continue
         }
-        if {$entry ne "" && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
-            lset entry 1 [dict replace [lindex $entry 1] $key $value]
+        if {$inside && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set entry $key $value
         }
     }
-    if {$entry ne ""} {
-        lappend entries [lindex $entry 1]
+    if {$inside} {
+        lappend entries $entry
     }
     return $entries
 }
@@ -103,10 +113,7 @@ proc crossings::read_figures {folder} {
         if {![file isfile $path]} {
             continue
         }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text \n] {
+        foreach line [split [read_text $path] \n] {
             if {[regexp "^\\s*(\[a-z\]\[a-z0-9_\]*)\\s*=\\s*($number)\\s*\$" $line -> name value]} {
                 dict set figures $name $value
             }
@@ -304,10 +311,7 @@ proc crossings::deck_paths {deck} {
             continue
         }
         lappend paths $path
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text \n] {
+        foreach line [split [read_text $path] \n] {
             if {[regexp -nocase {^\s*\.inc(lude)?\s+"?([^"\s]+)"?} $line -> - included]} {
                 lappend pending [file normalize [file join [file dirname $path] $included]]
             }
@@ -322,12 +326,11 @@ proc crossings::sources {} {
     variable root
     variable config
     variable runs
-    variable block_benches
     set paths [glob -nocomplain spice/*.sp]
     lappend paths $config tools/crossings.tcl
     set files [bench_files]
     foreach {name words corner settings group options} $runs {
-        foreach bench [expr {$group eq "block" ? $block_benches : [list $group]}] {
+        foreach bench [block_set $group] {
             if {![dict exists $files $bench deck]} {
                 error "$config has no deck for $bench"
             }
@@ -348,9 +351,7 @@ proc crossings::sources {} {
 
     set contents {}
     foreach path [lsort -unique $paths] {
-        set channel [open $path r]
-        dict set contents $path [read $channel]
-        close $channel
+        dict set contents $path [read_text $path]
     }
     return $contents
 }
@@ -428,7 +429,6 @@ proc crossings::main {} {
     variable config
     variable table
     variable runs
-    variable block_benches
 
     cd $root
     if {![file isfile $config]} {
@@ -442,7 +442,7 @@ proc crossings::main {} {
     set failures 0
     set start [clock milliseconds]
     foreach {name words corner settings group options} $runs {
-        set benches [expr {$group eq "block" ? $block_benches : [list $group]}]
+        set benches [block_set $group]
         set result [run $name $corner $settings $benches $options]
         dict set results $name $result
         if {[llength [dict get $result problems]]} {
