@@ -2,23 +2,29 @@ CONFIG := signoff/kaglif.toml
 BENCH ?= tones
 CORNER ?= tt
 
-.PHONY: sim test tcl-tests signoff
+.PHONY: sim test tcl-tests signoff model
 
 # one bench at one corner, for design work
-sim: layout
+sim: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 tcl-tests:
 	tclsh tests/thd.test
 	tclsh tests/noise_rank.test
 	tclsh tests/rules.test
+	tclsh tests/model_fit.test
 
 # every configuration in signoff/, each run even when another fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: layout
+signoff: layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: tcl-tests rules signoff
+
+# the conveyor-matrix model, compiled for ngspice
+model:
+	mkdir -p build/model
+	openvaf model/dvcc.va -o build/model/dvcc.osdi
 
 .PHONY: layout
 layout:
