@@ -12,6 +12,8 @@ tcl-tests:
 	tclsh tests/thd.test
 	tclsh tests/noise_rank.test
 	tclsh tests/rules.test
+	tclsh tests/full_scale.test
+	tclsh tests/plot.test
 	tclsh tests/model_fit.test
 
 # every configuration in signoff/, each run even when another fails
@@ -26,6 +28,11 @@ model:
 	mkdir -p build/model
 	openvaf model/dvcc.va -o build/model/dvcc.osdi
 
+# thd and output-level records with the model, outside sign-off
+.PHONY: model-records
+model-records: layout model
+	tclsh tools/model_records.tcl
+
 .PHONY: layout
 layout:
 	mkdir -p build/gds
@@ -36,8 +43,29 @@ layout:
 crossings:
 	tclsh tools/crossings.tcl
 
+# the 1 dB full-scale limit against frequency, outside sign-off
+.PHONY: full-scale
+full-scale: layout
+	tclsh tools/full_scale.tcl
+
 # LU.b and the wide-metal spacing rules on the drawn core
 .PHONY: rules
 rules: layout
 	tclsh tools/rules.tcl lu_b build/gds/kaglif_core.gds kaglif_core
 	tclsh tools/rules.tcl wide_space build/gds/kaglif_core.gds kaglif_core
+
+# datasheet plots from extracted runs, each run in its own folder under build/plots
+PLOTS := build/plots
+THD_SWEEP := build/records/thd_sweep.txt
+.PHONY: plots
+# signoff sim exits non-zero on a missed row (noise at fast), so its status is
+# ignored and the generators fail instead when a run left no data
+plots: layout
+	-signoff sim $(CONFIG) ac --corner tt --at temp=27 --at vdd=3.3 --out $(PLOTS)/ac_tt
+	-signoff sim $(CONFIG) ac --corner slow --at temp=-40 --at vdd=3.0 --out $(PLOTS)/ac_slow
+	-signoff sim $(CONFIG) ac --corner fast --at temp=85 --at vdd=3.6 --out $(PLOTS)/ac_fast
+	-signoff sim $(CONFIG) noise --corner tt --at temp=27 --at vdd=3.3 --out $(PLOTS)/noise_tt
+	-signoff sim $(CONFIG) noise --corner fast --at temp=85 --at vdd=3.6 --out $(PLOTS)/noise_fast
+	tclsh doc/plots/response.tcl
+	tclsh doc/plots/noise.tcl
+	if test -f $(THD_SWEEP); then tclsh doc/plots/thd.tcl $(THD_SWEEP); else echo "doc/thd_amplitude.png left out, $(THD_SWEEP) is missing"; fi

@@ -13,6 +13,7 @@ idac dac_ref iin dc 0 ac 1
 .control
 save i(vmlp) i(vmbp) i(vmhp)
 ac dec 100 100k 1g
+wrdata ac_response.dat i(vmlp) i(vmbp) i(vmhp)
 
 let lp_db = db(i(vmlp))
 let bp_db = db(i(vmbp))

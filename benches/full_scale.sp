@@ -1,16 +1,18 @@
-kaglif lp at 20 mhz, full-scale and small tones against the small-signal response
+kaglif lp full-scale and small tones against the small-signal response, 20 mhz unless frequency is set
 .include ../spice/kaglif_core.sp
 .include ../spice/kaglif.sp
 .include fixture.sp
 .include wires.sp
 .param amplitude=100u
+.param frequency=20meg
+.csparam frequency={frequency}
 
 vdd vdd 0 {vdd}
 xdut iin ilp ibp ihp vag vdd 0 kaglif
 
 * dac signal, small-signal and tone
 idac dac_ref iin dc 0 ac 1
-itone dac_ref iin dc 0 sin(0 {amplitude} 20meg)
+itone dac_ref iin dc 0 sin(0 {amplitude} {frequency})
 
 .control
 * failing values stand until each step succeeds, and values cross plots as shell variables
@@ -25,9 +27,22 @@ set c1_high = 99
 set c1_low = 99
 set limit_open = 0
 
-* small-signal lp gain at 20 mhz
+* whole periods of 200 samples, ten to settle and twenty in the fourier window.
+* figure names carry the frequency in whole mhz, fs20_ at 20 mhz
+let samples = 200
+let settle = 10
+let window = 20
+let step = 1/(frequency*samples)
+let stop = (settle + window)/frequency
+set step = "$&step"
+set stop = "$&stop"
+let mhz = frequency/1e6
+set mhz = "$&mhz"
+set frequency = "$&frequency"
+
+* small-signal lp gain
 save i(vmlp)
-ac lin 1 20meg 20meg
+ac lin 1 $frequency $frequency
 let gain = abs(i(vmlp))
 set small_gain = "$&gain"
 
@@ -54,26 +69,26 @@ foreach run 0 1 2 3 4 5
   alterparam amplitude = $amplitude
   reset
   save i(vmlp) v(xdut.xcore.c1) v(vag)
-  tran 0.25n 1500n 0 0.25n
+  tran $step $stop 0 $step
 
-* fourier over the last twenty whole periods, 200 samples each, after 500 ns of settling.
-* at full scale the lp record repeats only every 1 us at slow, so the window spans 1 us
-* and the two halves are also taken apart to show how far the output is from a steady tone.
+* at full scale the lp record repeats only every 1 us at slow and 20 mhz, so the window
+* spans twenty periods and its two halves are also taken apart to show how far the
+* output is from a steady tone
   linearize i(vmlp) v(xdut.xcore.c1) v(vag)
   let count = length(time)
-  let first = count - 4000
-  let middle = count - 2000
+  let first = count - window*samples
+  let middle = count - window*samples/2
   let last = count - 1
   let lp = i(vmlp)[first,last]
-  let phase = 2*pi*20e6*time[first,last]
+  let phase = 2*pi*frequency*time[first,last]
   let cosine = 2*mean(lp*cos(phase))
   let sine = 2*mean(lp*sin(phase))
   let output = sqrt(cosine^2 + sine^2)
   let lp = i(vmlp)[first,middle-1]
-  let phase = 2*pi*20e6*time[first,middle-1]
+  let phase = 2*pi*frequency*time[first,middle-1]
   let early = sqrt(mean(lp*cos(phase))^2 + mean(lp*sin(phase))^2)*2
   let lp = i(vmlp)[middle,last]
-  let phase = 2*pi*20e6*time[middle,last]
+  let phase = 2*pi*frequency*time[middle,last]
   let late = sqrt(mean(lp*cos(phase))^2 + mean(lp*sin(phase))^2)*2
   let spread_ua = abs(early - late)*1e6
   let error = 20*log10((output + 1e-15)/($amplitude*$small_gain + 1e-15))
@@ -115,17 +130,17 @@ end
 let limit_ua = $inside*1e6
 let small_100 = 100*$small_gain
 let small_25 = 25*$small_gain
-echo "fs20_lp_ua = $lp_100"
-echo "fs20_small_ua = $&small_100"
-echo "fs20_error_db = $error_100"
-echo "fs20_spread_ua = $spread_100"
-echo "fs20_lp25_ua = $lp_25"
-echo "fs20_small25_ua = $&small_25"
-echo "fs20_error25_db = $error_25"
-echo "fs20_spread25_ua = $spread_25"
-echo "fs20_c1_high_v = $c1_high"
-echo "fs20_c1_low_v = $c1_low"
-echo "fs20_limit_ua = $&limit_ua"
-echo "fs20_limit_open = $limit_open"
+echo "fs{$mhz}_lp_ua = $lp_100"
+echo "fs{$mhz}_small_ua = $&small_100"
+echo "fs{$mhz}_error_db = $error_100"
+echo "fs{$mhz}_spread_ua = $spread_100"
+echo "fs{$mhz}_lp25_ua = $lp_25"
+echo "fs{$mhz}_small25_ua = $&small_25"
+echo "fs{$mhz}_error25_db = $error_25"
+echo "fs{$mhz}_spread25_ua = $spread_25"
+echo "fs{$mhz}_c1_high_v = $c1_high"
+echo "fs{$mhz}_c1_low_v = $c1_low"
+echo "fs{$mhz}_limit_ua = $&limit_ua"
+echo "fs{$mhz}_limit_open = $limit_open"
 .endc
 .end

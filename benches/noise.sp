@@ -16,6 +16,8 @@ hsense lp_noise 0 vmlp 1
 .control
 let inoise_na = 999
 noise v(lp_noise) idac dec 20 1k 20meg 1
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let inoise_na = onoise_total*1e9
 echo "inoise_na = $&inoise_na"
