@@ -25,8 +25,8 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D2
      - A static conveyor model misses the transistor corner by 12 to 16 %, because it can only lower the corner.
      - serious
-     - The model will carry alpha(s) and beta(s) with one pole each and an X impedance R_X + s L_X, fitted per corner.
-     - model_corner row, with the model in a later step
+     - model/dvcc.va carries alpha(s) and beta(s) with one pole each, an X impedance R_X + s L_X and the port capacitances, fitted at each corner from the extracted conveyor by the model testbench. The same testbench runs a static model (no pole and no L_X), whose corner is 25 % low at tt, while the fitted model's is within 0.5 % at every corner (doc/model.rst).
+     - model_corner row at every corner
    * - D3
      - The noise budget missed the C2-node path, the Z copies of X-stage noise and the three push-pull pairs of Z-. Recomputed 47 nA typical, about 60 nA at fast and hot.
      - serious
@@ -130,8 +130,8 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - R14
      - A command testbench gets only the cells it lists, so a model testbench listing dvcc alone cannot build the comparison filter.
      - moderate
-     - Not built yet. The model testbench will list dvcc, khn_rc, vag_buffer and bias.
-     - listed in signoff/pending with the model
+     - The model testbench (benches/model.tcl) lists dvcc, khn_rc, vag_buffer and bias, and builds the comparison filter from $SIGNOFF_NETLIST with the transistor conveyors and with the model in their place.
+     - model_corner at every corner in `signoff run signoff/kaglif.toml`
    * - R15
      - The per-device noise totals that ngspice prints for the kit's compiled devices overstate (an rppd's total is 1.58 times its thermal component in power), so a budget from the printout overstates the resistors.
      - moderate

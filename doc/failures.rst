@@ -192,3 +192,12 @@ Offset
 
 Internal oscillation
    The flipped-follower loops oscillated at 190 MHz and moved VAG by 8 mV. A 0.38 pF cap_cmim with 5.3 kOhm of rppd at each replica drain compensates them.
+
+Conveyor model
+--------------
+
+X current returned through REF
+   The first model drove X from a source between REF and X, so the X current that R2 to R4 return to VAG came back out of the REF pin instead of the supplies. The analog-ground buffer then carried almost none of the filter's signal current, and the model's corner was 19.07 MHz against 18.46 MHz for the transistors at tt (3.3 %). The source is now referred to vss and follows V(REF), which gave 18.43 MHz (0.2 %).
+
+Linear model too clean
+   With R_X, L_X and the poles fixed at their small-signal values and only the DC curvature of the copies, the model gave -58.7 dBc at 2 MHz and 100 uA peak against -47.3 dBc for the extracted transistors at tt. The conveyor alone showed why: V(X) carries -60.5 dBc of second harmonic at 2 MHz and -47.6 dBc at 10 MHz for 100 uA, so the error grows with frequency, and the Z- copy adds a third harmonic that grows the same way. Both come from the class-AB stage and the Z- mirrors, whose speed follows their current. L_X is 1.71, 2.52 and 2.12 uH at about -100, 0 and +100 uA in X, and the Z- pole 121, 98 and 159 MHz. The model now carries both against i_x, which gave -45.8 dBc against -47.3 dBc.

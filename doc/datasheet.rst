@@ -1,0 +1,251 @@
+KAGLIF datasheet
+================
+
+KAGLIF is a current-mode second-order lowpass filter with a 20 MHz corner for the IHP SG13G2 process. It smooths the output current of the pilot-tone DAC in the transmit section of an optical-link chip, and runs from 3.0 to 3.6 V between -40 and 85 C on the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). The filter is a current-mode KHN biquad of three differential voltage current conveyors (DVCCs) whose only passives are grounded rppd resistors and cap_cmim capacitors, so its corner is set by passives and follows their spread, not that of a transconductance. HP, BP and LP are high-impedance Z currents, and LP is the output in use.
+
+Design
+------
+
+Each conveyor copies the voltage difference of its Y inputs to X, V(X) - V(REF) = V(Y1) - V(Y2), and copies half of the X current to each Z+ output and, inverted, to Z-. U1 sums the input with the fed-back LP and forms HP on C1, U2 integrates into C2 (BP), and U3 converts C2 into LP and returns it into the input node A. With R2 to R4 standing for their resistance divided by the copy gain of 0.5,
+
+    I(LP)/iin = w0^2 / (s^2 + s/(C1 R2) + w0^2)
+
+    w0 = sqrt(R1/(R2 R3 R4 C1 C2))      Q = sqrt(R1 R2 C1/(R3 R4 C2))
+
+The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The conveyors' own lag raises the corner, by a third over that of a conveyor model without it (doc/model.rst), and this shift is held over corners because each conveyor's X loop is compensated with cap_cmim against a transconductance that the constant-gm bias ties to rppd.
+
+::
+
+    iin --> A --+-- R1 -- VAG
+                +--> U1.Y1   U1.Y2 <-- C1      U1.X --> R2 -- VAG   U1.Z+ --> C1, ihp
+                             U2.Y1 <-- C1      U2.X --> R3 -- VAG   U2.Z+ --> C2, ibp
+                             U3.Y1 <-- C2      U3.X --> R4 -- VAG   U3.Z+ --> ilp
+                A <---------------------------------------------   U3.Z-
+    C1, C2, CVAG -- VAG      U2.Y2 = U3.Y2 = every REF = VAG
+    bias: beta multiplier + start-up --> ib1..ib4, vref      vag_buffer: vref --> VAG
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - dvcc (U1 to U3)
+     - two degenerated PMOS input pairs, folded cascode, class-AB X stage of two 2 kOhm degenerated units, Z+ copies of one unit each, Z- through degenerated mirrors
+   * - khn_rc
+     - R1 4.1 kOhm, R2 to R4 2.05 kOhm, C1 0.94 pF, C2 3.76 pF, CVAG 30 pF
+   * - vag_buffer
+     - class-AB transconductor holding VAG = 0.4 vdd on CVAG, rated 600 uA peak
+   * - bias
+     - constant-gm beta multiplier on rppd with start-up, four 20 uA outputs and vref
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V, 0 V
+   * - iin
+     - current in
+     - zero-mean signal current from the DAC, up to 100 uA peak
+   * - ilp
+     - current out
+     - LP output into the next stage's input
+   * - ibp, ihp
+     - current out
+     - BP and HP outputs, loaded like ilp
+   * - vag
+     - out
+     - analog ground, for monitoring only
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 3.0 to 3.6 V
+   * - temperature
+     - -40 to 85 C
+   * - signal
+     - up to 100 uA peak at iin, from a DAC of 200 kOhm and 0.3 pF
+   * - load at ilp, ibp, ihp
+     - 1 kOhm and 0.5 pF to 1.2 V (the next stage's input)
+
+Results
+-------
+
+The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (`signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. Noise is from .noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 26 14 20
+
+   * - Figure
+     - tt
+     - worst, where
+     - limit
+     - source
+   * - LP corner (-3 dB)
+     - 18.2 to 18.6 MHz
+     - 15.1 MHz (slow, 85 C, 3.0 V), 22.9 MHz (fast, -40 C, 3.6 V)
+     - 14 to 26 MHz
+     - extracted
+   * - LP gain at 1 MHz
+     - -0.02 to 0.02 dB
+     - -0.02 dB (slow, -40 C, 3.6 V)
+     - -0.5 to 0.5 dB
+     - extracted
+   * - 2 MHz tone, two-tone transient
+     - 0.01 to 0.05 dB
+     - 0.002 dB (slow, -40 C, 3.6 V)
+     - at least -3 dB
+     - extracted
+   * - 100 MHz tone rejected
+     - 35.5 to 35.9 dB
+     - 30.8 dB (fast, 85 C, 3.0 V)
+     - at least 20 dB
+     - extracted
+   * - corner shift for a bias step of 20 % (3.3 V, 27 C)
+     - 2.20 %
+     - 2.20 %
+     - at most 3 %
+     - extracted
+   * - output noise, 1 kHz to 20 MHz
+     - 43.7 to 55.7 nA rms
+     - 60.8 nA rms (fast, 85 C, 3.6 V), missed
+     - at most 60 nA rms
+     - extracted, .noise
+   * - THD, 100 uA peak at 2 MHz
+     - -47.8 to -44.2 dBc
+     - -43.1 dBc (slow, 85 C, 3.0 V), missed
+     - at most -46 dBc
+     - extracted
+   * - X-loop phase margin of U1, U2, U3
+     - 59.7 to 62.2, 60.1 to 61.2, 53.8 to 57.0 deg
+     - 54.8 deg (U1, fast, -40 C, 3.6 V) and 52.2 deg (U3, fast, 85 C, 3.0 V), missed
+     - at least 55 deg
+     - extracted
+   * - analog-ground buffer phase margin
+     - 76.8 to 77.0 deg
+     - 76.4 deg (fast, 85 C, 3.0 V)
+     - at least 55 deg
+     - extracted
+   * - start-up, 1 us and 100 us supply ramps
+     - 0.29 to 0.50 us
+     - 0.63 us (slow, -40 C, 3.0 V)
+     - at most 10 us
+     - extracted
+   * - supply power, idle
+     - 6.76 mW
+     - 10.0 mW (fast, 85 C, 3.6 V, `signoff sim signoff/kaglif.toml power --corner fast`)
+     - at most 9 mW at tt
+     - extracted
+   * - LP offset sigma, 20 mismatch samples (3.3 V, 27 C)
+     - 2.09 uA
+     - 2.09 uA, missed
+     - at most 2 uA (stretch)
+     - extracted
+   * - recovery from a 1 mA, 100 ns input pulse
+     - 1933 mV of C2 swing at -40 C, 3.6 V
+     - 1993 mV (fast, -40 C, 3.6 V), missed
+     - at most 1 mV (own row)
+     - extracted
+   * - model corner against the transistors
+     - 0.20 %
+     - 0.46 % (fast)
+     - at most 3 %
+     - model against extracted
+   * - X-port pole of the fitted conveyor, R/(2 pi L_X) with 2.05 kOhm
+     - 129.9 MHz
+     - 106 MHz (slow)
+     - at least 80 MHz (own row)
+     - model fit of the extracted dvcc
+
+The missed rows stand in signoff/pending with their best figures and the attempts made, which doc/failures.rst records. At the worst point of the noise row the noise components split as U1 30.5 nA, U2 31.2 nA, U3 38.0 nA, khn_rc 17.8 nA, bias 4.9 nA and vag_buffer 2.6 nA.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Source
+   * - dvcc
+     - 52,390 um^2
+     - drawn
+   * - khn_rc (with CVAG)
+     - 50,420 um^2
+     - drawn
+   * - kaglif_core (three dvcc and khn_rc, routed)
+     - 353,420 um^2 (about 1055 um by 334 um)
+     - drawn
+   * - bias
+     - about 43,000 um^2
+     - estimated
+   * - vag_buffer
+     - about 10,000 um^2
+     - estimated
+   * - whole IP
+     - about 0.41 mm^2
+     - estimated
+
+The bias and vag_buffer have no layout. Their areas are estimates, each the sum of its devices' gate, resistor and capacitor areas in the schematic (3,637 and 843 um^2) times 11.7, the ratio of the drawn dvcc's area to that sum for its own devices.
+
+Normal operation
+----------------
+
+The LP, BP and HP responses of the extracted filter at the three corners, at their own temperature and supply (`make plots`, runs build/plots/ac_tt, ac_slow and ac_fast). The LP corners are 18.4, 15.3 and 22.2 MHz, with 0.7, 0.4 and 1.3 dB of peaking. Above 300 MHz the LP floor near -50 dB is the coupling through U3's Z- cascodes that doc/design_review.rst describes (R9).
+
+.. image:: response.png
+
+The LP output noise current density from .noise (`make plots`, runs build/plots/noise_tt and noise_fast). Flicker noise of the conveyors dominates below 100 kHz, and the white floor is near 10 pA/rtHz. In total 50.3 nA rms at tt and 60.8 nA rms at fast, 85 C, 3.6 V.
+
+.. image:: noise_density.png
+
+THD of the LP output against input amplitude at 2 MHz and tt, from the conveyor model and from the extracted transistors (`make model-records`, doc/model.rst). The two agree within 1.5 dB up to the 100 uA full scale. Above it the transistors' THD rises quickly, where U1's input pairs reach the end of their range, and the model does not follow.
+
+.. image:: thd_amplitude.png
+
+Limits
+------
+
+Largest input against frequency
+   The largest input tone whose LP component stays within 1 dB of the small-signal response is above 200 uA peak up to 5 MHz at every corner. It falls to 58 uA at 10 MHz (slow), 62 uA at 15 MHz (tt and slow) and 53 uA at 20 MHz (slow), on the extracted cells (`make full-scale`, doc/full_scale.rst). At 20 MHz and tt the search found no limit below 200 uA, but there the 100 uA output is no steady tone, so that cell is not a limit. Full scale is therefore held up to 5 MHz and not at 10 MHz. The cause is U1's input range, whose pairs carry the whole C1 swing (signoff/pending, u1_input_range).
+
+Output compliance
+   The LP gain at 1 MHz stays within 0.15 dB of its value at 1.2 V while the ilp pin lies between 0.4 and 2.8 V at tt on the extracted transistors, and falls by 0.8 dB at 0.2 V. Within 0.1 dB the model gives 0.4 to 2.8 V at tt, 0.4 to 2.6 V at slow (3.0 V) and 0.4 to 3.0 V at fast (3.6 V) (`make model-records`, doc/model.rst).
+
+Start-up
+   The bias and the filter settle within 0.63 us after a supply ramp of 1 us or 100 us from a discharged circuit at every corner and combination. A planted fault that holds the start-up pull-up off must fail this row.
+
+Offset
+   The LP output offset over 20 fixed-seed mismatch samples at tt, 3.3 V, 27 C has a sigma of 2.09 uA, against a stretch goal of 2 uA. U1, U2 and U3 contribute 1.20, 0.95 and 0.96 uA. Without mismatch the offset is -2.2 uA (schematic, tt).
+
+Overload
+   After a 1 mA, 100 ns pulse into iin the extracted filter stays in a rail-to-rail limit cycle near 13 MHz at four of six points at -40 C. At fast, -40 C, 3.6 V a pulse of 200 uA settles and one of 300 uA does not. This is open (signoff/pending, overload_recovery).
+
+Not run
+   Noise in a transient, THD at the crossings of the locked corners on the extracted cells (the crossings run uses the schematic, doc/crossings.rst), mismatch at other than the typical corner, the full-scale limit at the 12 temperature and supply points of each corner, and any layout of the bias and vag_buffer.
+
+Model
+-----
+
+A Verilog-A model of the conveyor matrix (model/dvcc.va) replaces each dvcc in system simulations. The model testbench of the sign-off fits it at every corner from the extracted conveyor and compares the filter's LP corner with the transistors'. doc/model.rst gives its equations, parameters and records.
+
+Layout
+------
+
+kaglif_core is drawn by layout/kaglif_core.tcl from the PDK's Magic device generators, with DRC and LVS clean in `signoff run signoff/kaglif_core.toml`. The three conveyor rows stand on the left and khn_rc with CVAG on the right.
+
+.. image:: layout.png

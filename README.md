@@ -9,6 +9,8 @@ With the conveyor relations V(X) - V(REF) = V(Y1) - V(Y2) and I(Z+) = -I(Z-) = k
 
 and the LP gain at DC is exactly the ratio of U3's two Z gains, whatever the resistors.
 
+The datasheet (doc/datasheet.rst) states every figure with its source, the limits of operation and the plots, and doc/model.rst describes the conveyor model and its records.
+
 ## Block diagram
 
     iin --> A --+-- R1 -- VAG
@@ -52,7 +54,8 @@ Every figure in the first table comes from one run of `signoff run signoff/kagli
 | noise_stretch | 43.7 to 55.7 nA rms | 60.8 nA rms | at most 40 nA rms | missed, gates nothing |
 | thd_stretch | -47.8 to -44.2 dBc | -43.1 dBc | at most -55 dBc | missed, gates nothing |
 | overload_recovery (own row, 1 mA for 100 ns) | 1933 mV at -40 C, 3.6 V, below 0.00001 mV elsewhere | 1993 mV, fast, -40 C, 3.6 V | at most 1 mV | pending |
-| model_corner | | | at most 3 % | pending, the model is not built yet |
+| model_corner (conveyor model against the transistors) | 0.20 % | 0.46 %, fast | at most 3 % | met |
+| x_port_pole (own row, R/(2 pi L_X) of the fitted conveyor) | 129.9 MHz | 105.9 MHz, slow | at least 80 MHz | met |
 
 The schematic of the same design gives 59.3 nA of noise at fast, 85 C, 3.6 V and 62.0, 62.4 and 59.6 deg on the three X loops at fast, -40 C, 3.6 V (`signoff sim signoff/kaglif.toml noise` and `stability` with `--schematic` at those points). The drawn wiring and junctions take 7 degrees from pm_x1 there, while one extracted conveyor alone keeps 66.8 deg (pm_conveyor, `signoff run signoff/kaglif_core.toml`). At -40 C the 1 mA overload leaves the extracted filter in a rail-to-rail limit cycle at four of six points, with C1 swinging from rail to rail and U1's input pairs fully steered, and at fast, -40 C, 3.6 V a pulse of 300 uA (three times full scale) already does so, while 200 uA settles. doc/failures.rst records both, with the compensation values tried.
 
@@ -60,7 +63,7 @@ At fast, 85 C, 3.6 V the noise testbench splits the 60.8 nA by cell from the noi
 
 The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. Over the 20 samples the sigmas are 1.20 uA (U1), 0.95 uA (U2) and 0.96 uA (U3), with 2.09 uA in all. Within U1 and U2 the input-referred offset (input pairs, folding sinks and folding mirror, 3.4 to 3.7 mV sigma) weighs a little more than the Z+ copy against the X stage, as a run of a copy of the offset testbench on the schematic showed (printing the levels of X1 and X2 as well). Without mismatch the LP output sits at -2.2 uA (schematic, tt), because A settles 7 mV above VAG.
 
-Full scale is not held at 20 MHz. A 25 uA peak tone at 20 MHz follows the small-signal response within 0.08 dB at slow and fast, while 100 uA leaves it by -3.1 dB (slow) and +7.0 dB (fast). The largest tone within 1 dB at 20 MHz is 48 uA peak at slow and 81 uA at fast (runs full_scale_slow and full_scale_fast of doc/crossings.rst). No other frequency has been run. The crossings of devices, passives, temperature and supply, and the drain-to-source margins of the output devices at the THD peak, are recorded in doc/crossings.rst.
+Full scale is held up to 5 MHz and not at 10 MHz. On the extracted cells the largest tone within 1 dB of the small-signal response is above 200 uA peak from 1 to 5 MHz at tt, slow and fast, and 58 uA at 10 MHz, 62 uA at 15 MHz and 53 uA at 20 MHz at the worst corner (`make full-scale`, doc/full_scale.rst). At 20 MHz a 25 uA tone follows within 0.1 dB at every corner. The cause is the input range of U1, whose pairs carry the whole C1 swing (signoff/pending, u1_input_range). The crossings of devices, passives, temperature and supply, and the drain-to-source margins of the output devices at the THD peak, are recorded in doc/crossings.rst.
 
 The conveyor alone (dvcc_block testbench, its bias taken from the bias block, 2.05 kOhm and 20 fF at X) gives on the extracted cell:
 
@@ -93,9 +96,9 @@ Two commands do all the work on a machine that has the tools below:
     make sim                # the drawn filter at the typical corner (two-tone testbench)
     make test               # the Tcl tests, the layout rules, then the whole sign-off
 
-`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/). `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. `signoff run signoff/kaglif.toml` took 28 minutes on 8 cores here, most of it in the transient testbenches on the extracted cells.
+`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. `signoff run signoff/kaglif.toml` took 28 minutes on 8 cores here, most of it in the transient testbenches on the extracted cells.
 
-The project needs `signoff`, the sign-off command of this design environment, together with ngspice, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
+The project needs `signoff`, the sign-off command of this design environment, together with ngspice, OpenVAF, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
 ## Architecture
 
@@ -138,6 +141,7 @@ Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean curre
 | offset | ilp_offset_ua, 20 fixed-seed mismatch samples, and its parts offset_u1_ua to offset_u3_ua |
 | overload | ripple_mv, the swing of C2 from 3 to 4 us after a 1 mA, 100 ns pulse into the input |
 | dvcc_block | one conveyor with its X resistor: X-loop margin and unity gain, input noise, supply current |
+| model (benches/model.tcl, a command testbench) | the conveyor matrix fitted from the extracted dvcc, the LP corner with transistor, fitted and static conveyors (corner_error_pct), x_pole_mhz and every fitted parameter |
 | full_scale, headroom | the 20 MHz full-scale tone and the output devices' drain-to-source margins, run by `make crossings` only |
 
-A planted fault (tests/faults/startup_pullup_off.patch) turns the start-up pull-up of the bias off, and the startup row must fail with it. The design review is kept in doc/design_review.rst.
+A planted fault (tests/faults/startup_pullup_off.patch) turns the start-up pull-up of the bias off, and the startup row must fail with it. A second one (tests/faults/ib1_mirror_half_width.patch) draws the bias block's ib1 mirror at half width, which slows the characterised conveyor's X port, and the x_port_pole row must fail. The design review is kept in doc/design_review.rst.
