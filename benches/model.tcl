@@ -143,10 +143,19 @@ foreach side {low high} {
     set tau_n_$side [dict get $level tau_alpha_n]
     set current_$side [figure $log ix_${side}_a]
 }
-lassign [level_rise [expr {1 / $l_x}] $current_low [expr {1 / $l_x_low}] $current_high [expr {1 / $l_x_high}] 1e-3] \
-    g1_x g2_x
-lassign [level_rise [expr {1 / $tau_alpha_n}] $current_low [expr {1 / $tau_n_low}] $current_high \
-    [expr {1 / $tau_n_high}] 1e-3] h1_n h2_n
+
+# both speeds are rates, 1 / l_x and 1 / tau. a rise that would reach zero within 1 ma
+# has no place in the model, so it is written down and left out
+set notes {}
+foreach {first second zero low high} [list g1_x g2_x $l_x $l_x_low $l_x_high h1_n h2_n $tau_alpha_n $tau_n_low $tau_n_high] {
+    if {[catch {
+        level_rise [expr {1.0 / $zero}] $current_low [expr {1.0 / $low}] $current_high [expr {1.0 / $high}] 1e-3
+    } terms]} {
+        lappend notes "$first, $second: $terms, so both are left at 0"
+        set terms {0.0 0.0}
+    }
+    lassign $terms $first $second
+}
 
 # copy curvature from the dc sweep
 set sweep [read_sweep [file join $run_dir copy.dat] {ix iz1 izn}]
@@ -174,7 +183,6 @@ foreach ix_out [dict get $out ix] iz_out [dict get $out iz1] ix_in [dict get $in
 lassign [headroom $levels $gains $vdd] v_sat_n v_sat_p v_knee
 
 # a phase lead has no place in a one-pole term, so it is written down and left out
-set notes {}
 foreach name {tau_beta1 tau_beta2 tau_alpha_p1 tau_alpha_p2 tau_alpha_n} {
     set fitted($name) [set $name]
     if {[set $name] < 0} {
