@@ -96,7 +96,7 @@ Two commands do all the work on a machine that has the tools below:
     make sim                # the drawn filter at the typical corner (two-tone testbench)
     make test               # the Tcl tests, the layout rules, then the whole sign-off
 
-`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. `signoff run signoff/kaglif.toml` took 28 minutes on 8 cores here, most of it in the transient testbenches on the extracted cells.
+`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took 25 minutes on 8 cores here on a clean clone of commit 411c42f, most of it in the transient testbenches on the extracted cells.
 
 The project needs `signoff`, the sign-off command of this design environment, together with ngspice, OpenVAF, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
