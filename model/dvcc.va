@@ -22,7 +22,7 @@ module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
     parameter real c_x = 0 from [0:inf);              // F, to ground
     // the class-ab stage speeds the x loop up with its current: l_x / (1 + g1_x i_x + g2_x i_x^2)
     parameter real g1_x = 0;                          // 1/A
-    parameter real g2_x = 0 from [0:inf);             // 1/A^2
+    parameter real g2_x = 0;                          // 1/A^2
 
     // current tracking, x to z, with the curvature of the copy
     parameter real alpha_p1 = 0.5 from (0:inf);
@@ -33,7 +33,7 @@ module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
     parameter real tau_alpha_n = 0 from [0:inf);     // s
     // and the z- mirrors' pole with it: tau_alpha_n / (1 + h1_n i_x + h2_n i_x^2)
     parameter real h1_n = 0;                          // 1/A
-    parameter real h2_n = 0 from [0:inf);             // 1/A^2
+    parameter real h2_n = 0;                          // 1/A^2
     parameter real k2_p = 0;                          // 1/A
     parameter real k3_p = 0;                          // 1/A^2
     parameter real k2_n = 0;                          // 1/A
