@@ -29,7 +29,7 @@ foreach device {mosvar psp103 psp103_nqs r3_cmc} {
 append init "osdi $osdi\n"
 write_text [file join $run_dir .spiceinit] $init
 
-# one deck in the run folder; ngspice carries on after some errors, so its log is read too
+# one deck in the run folder
 proc simulate {name deck} {
     global run_dir
     set path [file join $run_dir $name.sp]
@@ -41,14 +41,9 @@ proc simulate {name deck} {
     cd $here
     set text [read_text $log]
     if {$failed} { error "ngspice failed on $path, see $log" }
-    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no convergence}} {
-        if {[regexp -line $pattern $text line]} { error "$path: $line" }
-    }
-    return $text
+    return [check_log $path $text]
 }
 
-# conveyor alone, biased from the bias block, x into the filter's 2.05 kohm, z at the
-# analog ground, and every port driven in its own ac run
 # one ac run for each drive, each source back at zero after it
 proc ac_run {source name vectors} {
     return "alter $source ac=1\nac dec 20 100k 1g\nwrdata $name.dat $vectors\nalter $source ac=0\n"
@@ -67,6 +62,8 @@ foreach {side level} {high 0.2 low -0.2} {
 }
 append ac_runs "alter vy1 dc=0\n"
 
+# conveyor alone, biased from the bias block, x into the filter's 2.05 kohm, z at the
+# analog ground, and every port driven in its own ac run
 set vdd $env(SIGNOFF_VDD)
 set analog_ground [expr {0.4 * $vdd}]
 set characterisation [string map [list @header $header @netlist $netlist @x_load $x_load @ac_runs $ac_runs \
@@ -294,16 +291,10 @@ foreach name {c_x c_y1 c_y2 c_pair1 c_pair2 c_zp1 c_zp2 c_zn} {
 foreach name {g_zp1 g_zp2 g_zn} {
     puts "${name}_ns = [format %.2f [expr {[set $name] * 1e9}]]"
 }
-foreach name {k2_p k2_n} {
+foreach name {k2_p k2_n g1_x h1_n} {
     puts "${name}_per_ma = [format %.5f [expr {[set $name] * 1e-3}]]"
 }
-foreach name {k3_p k3_n} {
-    puts "${name}_per_ma2 = [format %.5f [expr {[set $name] * 1e-6}]]"
-}
-foreach name {g1_x h1_n} {
-    puts "${name}_per_ma = [format %.5f [expr {[set $name] * 1e-3}]]"
-}
-foreach name {g2_x h2_n} {
+foreach name {k3_p k3_n g2_x h2_n} {
     puts "${name}_per_ma2 = [format %.5f [expr {[set $name] * 1e-6}]]"
 }
 foreach name {v_sat_n v_sat_p v_knee} {

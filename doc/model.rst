@@ -40,6 +40,8 @@ Results
 
 The static model puts the corner 25 % low at every corner, which is the case that the design review foresaw (D2). The fitted model is within 0.5 % at all three corners.
 
+The fitted model's LP response lies on the transistors' up to about 60 MHz, peaking included (1.2 dB for the model and 1.3 dB for the transistors near 13 MHz at fast). Above 80 MHz it falls faster, because it lacks the coupling through U3's Z- cascodes that sets the transistors' LP floor (design review R9): -58 against -43 dB at 200 MHz at fast (model testbench, `signoff sim signoff/kaglif.toml model --corner fast`, lp_model.dat and lp_transistor.dat of its run folder).
+
 The model's THD agrees with the extracted transistors at tt to within 1.5 dB at 2 MHz up to full scale (100 uA peak), and within 3.2 dB at 25 uA. It is 3 dB pessimistic at 5 MHz and 100 uA, and matches at 20 MHz and 25 uA. Where U1's input range sets in it is optimistic by far: -42.5 against -29.2 dBc at 2 MHz and 200 uA, -34.8 against -29.3 dBc at 10 MHz and 100 uA, and -39.6 against -24.7 dBc at 20 MHz and 100 uA. Its figures above full scale, and at full scale above 5 MHz, are therefore not the filter's.
 
 The LP gain at 1 MHz holds within 0.15 dB from 0.4 V to 2.8 V of the ILP pin at tt on the transistors, and within 0.1 dB in the model, whose edges lie within 0.4 dB of the transistors' at 0.2 V. The corners of the level sweep do not move, because each is taken 3 dB under the gain at the same level.

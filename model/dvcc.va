@@ -24,7 +24,7 @@ module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
     parameter real g1_x = 0;                          // 1/A
     parameter real g2_x = 0;                          // 1/A^2
 
-    // current tracking, x to z, with the curvature of the copy
+    // current tracking, x to z
     parameter real alpha_p1 = 0.5 from (0:inf);
     parameter real tau_alpha_p1 = 0 from [0:inf);    // s
     parameter real alpha_p2 = 0.5 from (0:inf);
@@ -34,6 +34,7 @@ module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
     // and the z- mirrors' pole with it: tau_alpha_n / (1 + h1_n i_x + h2_n i_x^2)
     parameter real h1_n = 0;                          // 1/A
     parameter real h2_n = 0;                          // 1/A^2
+    // copy curvature: i_x (1 + k2 i_x + k3 i_x^2)
     parameter real k2_p = 0;                          // 1/A
     parameter real k3_p = 0;                          // 1/A^2
     parameter real k2_n = 0;                          // 1/A

@@ -237,6 +237,14 @@ test level_rise_same_side {two currents on one side fail} -body {
     level_rise 1.0 1e-5 1.1 1e-4 1.2 1e-3
 } -returnCodes error -match glob -result {*either side*}
 
+test check_log_error {a log that reports an ngspice error fails} -body {
+    check_log deck.sp "Circuit: kaglif\nError: no such vector i(vmlp)\n"
+} -returnCodes error -match glob -result {deck.sp: Error: no such vector*}
+
+test check_log_clean {a clean log is returned} -body {
+    check_log deck.sp "f3db_mhz = 18.4\n"
+} -result "f3db_mhz = 18.4\n"
+
 set cases [file join $root tests cases]
 
 test read_ac_garbled {a garbled simulation result fails} -body {

@@ -59,6 +59,16 @@ proc model_fit::figure {text name} {
     return $value
 }
 
+# ngspice goes on after some errors, so a log that says so fails the run
+proc model_fit::check_log {name text} {
+    foreach line [split $text \n] {
+        foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)singular matrix} {(?i)no convergence}} {
+            if {[regexp $pattern $line]} { error "$name: [string trim $line]" }
+        }
+    }
+    return $text
+}
+
 # the rows of an ngspice wrdata file, each of width numbers
 proc model_fit::read_rows {path width least} {
     if {![file readable $path]} { error "no simulation result $path" }

@@ -1,7 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root tools model_fit.tcl]
-namespace import model_fit::read_text model_fit::write_text model_fit::figure
+namespace import model_fit::read_text model_fit::write_text model_fit::figure model_fit::check_log
 
 set corners {tt slow fast}
 set amplitudes {25 50 100 150 200}
@@ -13,7 +13,8 @@ set transistor_levels {0.2 0.4 1.2 2.6 2.8}
 set jobs 4
 set records [file join $root build records]
 
-# the fitted model of each corner, from the model testbench
+# the fitted model of each corner, from the model testbench. signoff sim exits non-zero
+# on any missed row of the run, so the files it must leave are checked instead
 foreach corner $corners {
     set out [file join $records fit_$corner]
     catch {exec signoff sim signoff/kaglif.toml model --corner $corner --out $out >& [file join $records fit_$corner.log]}
@@ -61,10 +62,7 @@ proc check_run {folder} {
     set rc [string trim [read_text [file join $folder rc]]]
     set log [read_text [file join $folder deck.log]]
     if {$rc ne "0"} { error "ngspice failed in $folder" }
-    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)singular matrix}} {
-        if {[regexp -line $pattern $log line]} { error "$folder: $line" }
-    }
-    return $log
+    return [check_log $folder $log]
 }
 
 proc cells_for {corner variant} {
