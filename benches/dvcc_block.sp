@@ -4,7 +4,9 @@ dvcc alone, x loop and input noise into 2.05 kohm
 * the conveyor has a supply of its own, so its current reads apart from the bias block
 vdd vdd 0 {vdd}
 vdd_dvcc vdd_dvcc 0 {vdd}
-xbias vdd 0 ib ib_spare2 ib_spare3 ib_spare4 vref bias
+xbias vdd 0 ib ib_spare2 ib_spare3 ib_spare4 it_spare1 it it_spare3 vref bias
+xspare_it1 it_spare1 it_spare1 0 0 sg13_hv_nmos w=8u l=1u ng=4 as=2.88p ad=1.52p ps=18.88u pd=9.52u
+xspare_it3 it_spare3 it_spare3 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xspare2 ib_spare2 ib_spare2 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xspare3 ib_spare3 ib_spare3 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xspare4 ib_spare4 ib_spare4 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -13,7 +15,7 @@ xspare4 ib_spare4 ib_spare4 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps
 vag vag 0 {0.4*vdd}
 vy1 y1 0 dc {0.4*vdd} ac 1
 vy2 y2 0 {0.4*vdd}
-xd y1 y2 vag x xs zp1 zp2 zn ib vdd_dvcc 0 dvcc
+xd y1 y2 vag x xs zp1 zp2 zn ib it vdd_dvcc 0 dvcc
 vbreak x xs dc 0 ac 0
 rx x vag 2.05k noisy=0
 cw_x x 0 20f

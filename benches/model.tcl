@@ -73,8 +73,11 @@ set characterisation [string map [list @header $header @netlist $netlist @x_load
 
 vdd vdd 0 {vdd}
 vdd_dvcc vdd_dvcc 0 {vdd}
-xbias vdd 0 ib1 ib2 ib3 ib4 vref bias
+xbias vdd 0 ib1 ib2 ib3 ib4 it1 it2 it3 vref bias
 vmib ib1 ib 0
+vmit it2 it 0
+xload_it1 it1 it1 0 0 sg13_hv_nmos w=8u l=1u ng=4 as=2.88p ad=1.52p ps=18.88u pd=9.52u
+xload_it3 it3 it3 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xload3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xload4 ib4 ib4 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -83,7 +86,7 @@ vag vag 0 {0.4*vdd}
 vy1 y1 vag dc 0 ac 0
 vy2 y2 vag dc 0 ac 0
 vref ref vag dc 0 ac 0
-xd y1 y2 ref x xs zp1 zp2 zn ib vdd_dvcc 0 dvcc
+xd y1 y2 ref x xs zp1 zp2 zn ib it vdd_dvcc 0 dvcc
 vsense x xs 0
 vmx x x_load 0
 rx x_load vag @x_load noisy=0
@@ -230,8 +233,8 @@ set swapped_core [regsub -all {\mkaglif_core\M} $swapped_core kaglif_core_matrix
 set swapped_top [regsub -all {\mkaglif_core\M} $top kaglif_core_matrix]
 set static {tau_beta1 0 tau_beta2 0 tau_alpha_p1 0 tau_alpha_p2 0 tau_alpha_n 0 l_x 0}
 foreach {variant overrides} [list model {} static $static] {
-    set cells ".subckt dvcc_matrix y1 y2 ref x xs zp1 zp2 zn ib vdd vss\n"
-    append cells "ndvcc y1 y2 ref x xs zp1 zp2 zn ib vdd vss dvcc_fit\n"
+    set cells ".subckt dvcc_matrix y1 y2 ref x xs zp1 zp2 zn ib it vdd vss\n"
+    append cells "ndvcc y1 y2 ref x xs zp1 zp2 zn ib it vdd vss dvcc_fit\n"
     append cells [model_card dvcc_fit $overrides] "\n.ends dvcc_matrix\n" $swapped_core \n $swapped_top
     write_text [file join $run_dir kaglif_$variant.sp] $cells
 }

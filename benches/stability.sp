@@ -6,12 +6,12 @@ vdd vdd 0 {vdd}
 
 * the filter of kaglif and kaglif_core, instance for instance and node for node, kept in step
 * with those netlists by hand; only each sense pin is reached through a break source
-xbias vdd 0 ib1 ib2 ib3 ib4 vref bias
+xbias vdd 0 ib1 ib2 ib3 ib4 it1 it2 it3 vref bias
 xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
 vbreak_vag vag vag_sense dc 0 ac {loop==4}
-xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 vdd 0 dvcc
-xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 vdd 0 dvcc
-xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 vdd 0 dvcc
+xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd 0 dvcc
+xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 it2 vdd 0 dvcc
+xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 it3 vdd 0 dvcc
 vbreak_x1 x1 x1_sense dc 0 ac {loop==1}
 vbreak_x2 x2 x2_sense dc 0 ac {loop==2}
 vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
@@ -32,6 +32,9 @@ cw_ib1 ib1 0 23f
 cw_ib2 ib2 0 33f
 cw_ib3 ib3 0 45f
 cw_ib4 ib4 0 30f
+cw_it1 it1 0 23f
+cw_it2 it2 0 33f
+cw_it3 it3 0 45f
 cw_vref vref 0 20f
 
 .control

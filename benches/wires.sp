@@ -17,3 +17,6 @@ cw_ib2 xdut.ib2 0 33f
 cw_ib3 xdut.ib3 0 45f
 cw_ib4 xdut.ib4 0 30f
 cw_vref xdut.vref 0 20f
+cw_it1 xdut.it1 0 23f
+cw_it2 xdut.it2 0 33f
+cw_it3 xdut.it3 0 45f

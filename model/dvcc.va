@@ -5,9 +5,9 @@
 //   i(zp1) = alpha_p1(s) i_x,  i(zp2) = alpha_p2(s) i_x,  i(zn) = -alpha_n(s) i_x
 // with every tracking term h0 / (1 + s tau), i_x the current that leaves the x branch
 // ahead of c_x, and z currents taken out of their pins
-module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
-    inout y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss;
-    electrical y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss;
+module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, vdd, vss);
+    inout y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, vdd, vss;
+    electrical y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, vdd, vss;
     electrical x_source, track_y1, track_y2, copy_p1, copy_p2, copy_n;
 
     // voltage tracking, y to x
@@ -57,8 +57,9 @@ module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
     parameter real g_zp2 = 0 from [0:inf);            // S
     parameter real g_zn = 0 from [0:inf);             // S
 
-    // bias input and supply
+    // bias inputs and supply
     parameter real r_ib = 60e3 from (0:inf);          // Ohm
+    parameter real r_it = 60e3 from (0:inf);          // Ohm
     parameter real i_supply = 0 from [0:inf);         // A
 
     // internal states carry a current as its voltage across r_state, so that they sit
@@ -92,12 +93,13 @@ module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, vdd, vss);
         I(zp2, vss) <+ -headroom_p2 * V(copy_p2) / r_state + g_zp2 * V(zp2, ref) + c_zp2 * ddt(V(zp2, vss));
         I(zn, vss) <+ V(copy_n) / r_state + g_zn * V(zn, ref) + c_zn * ddt(V(zn, vss));
 
-        // y ports, bias input and supply
+        // y ports, bias inputs and supply
         I(y1, vss) <+ c_y1 * ddt(V(y1, vss));
         I(y2, vss) <+ c_y2 * ddt(V(y2, vss));
         I(y1, xs) <+ c_pair1 * ddt(V(y1, xs));
         I(y2, ref) <+ c_pair2 * ddt(V(y2, ref));
         I(ib, vss) <+ V(ib, vss) / r_ib;
+        I(it, vss) <+ V(it, vss) / r_it;
         I(vdd, vss) <+ i_supply;
     end
 endmodule

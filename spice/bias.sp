@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib1 ib2 ib3 ib4 vref scale=1
+.subckt bias vdd vss ib1 ib2 ib3 ib4 it1 it2 it3 vref scale=1
 
 * beta multiplier core
 * vov about 0.25 v at 20 ua, two 6u fingers, l=2u for matching
@@ -31,6 +31,14 @@ xm7 d7 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={sc
 xm7c ib3 vbpc d7 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 xm8 d8 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 xm8c ib4 vbpc d8 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
+
+* input-stage currents of the conveyors, it1 twice the others for u1's input range
+xm9 d9 vbp vdd vdd sg13_hv_pmos w={scale*96u} l=2u ng=2 as={scale*36.48p} ad={scale*36.48p} ps={4*(scale*48u+0.38u)} pd={4*(scale*48u+0.38u)}
+xm9c it1 vbpc d9 vdd sg13_hv_pmos w={scale*96u} l=1u ng=2 as={scale*36.48p} ad={scale*36.48p} ps={4*(scale*48u+0.38u)} pd={4*(scale*48u+0.38u)}
+xm10 d10 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
+xm10c it2 vbpc d10 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
+xm11 d11 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
+xm11c it3 vbpc d11 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 
 * start-up
 * w/l=0.01 pull-up limits the standing current to about 1 ua

@@ -1,4 +1,4 @@
-.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib vdd vss
+.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib it vdd vss
 
 * bias from ib (20 uA in)
 xmb0 ib ib b0_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
@@ -19,9 +19,17 @@ xrcp vcpf vcp vss rppd w=1u l=192u b=0 $ output cascodes below the mirror cascod
 xmb6 vcpf vcpf top_level vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of the mirror cascodes at their current density
 xrcpf vdd top_level vss rppd w=1u l=153u b=0 $ the mirror cascode sources settle near this drop
 
+* input stage bias from it (20 uA in), a port of its own so that u1 alone can take more
+* current for its input range while the three conveyors share one layout
+xmb9 it it b9_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrb9 b9_deg vss vss rppd w=1u l=47.9u b=0
+xmb10 vbt it b10_deg vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA into the tail reference
+xrb10 b10_deg vss vss rppd w=1u l=95.8u b=0
+xmb11 vbt vbt vdd vdd sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * input pairs (y1, xs) and (ref, y2)
-xmt1 tail1 vbp vdd vdd sg13_hv_pmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA tail
-xmt2 tail2 vbp vdd vdd sg13_hv_pmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA tail
+xmt1 tail1 vbt vdd vdd sg13_hv_pmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA tail at 20 uA into it
+xmt2 tail2 vbt vdd vdd sg13_hv_pmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA tail
 xrs1a tail1 s1a vss rppd w=8u l=9.58u b=0 $ 320 ohm legs, more would add noise than linear range
 xrs1b tail1 s1b vss rppd w=8u l=9.58u b=0
 xrs2a tail2 s2a vss rppd w=8u l=9.58u b=0
@@ -31,11 +39,16 @@ xmxs fold_p xs s1b tail1 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=6
 xmref fold_n ref s2a tail2 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 xmy2 fold_p y2 s2b tail2 sg13_hv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
-* folded cascode
-xmsp fold_p ib sp_deg vss sg13_hv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u $ 180 uA, 60 uA left for the cascode
-xrsp sp_deg vss vss rppd w=4u l=21.2u b=0 $ 0.25 v of degeneration keeps the sink noise below the input pairs
-xmsn fold_n ib sn_deg vss sg13_hv_nmos w=36u l=1u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
-xrsn sn_deg vss vss rppd w=4u l=21.2u b=0
+* folded cascode, each sink in two parts: one follows the tails, the other keeps 60 uA in
+* the cascode whatever it is
+xmsp fold_p it sp_deg vss sg13_hv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ 120 uA, the pair currents
+xrsp sp_deg vss vss rppd w=4u l=31.8u b=0 $ 0.25 v of degeneration keeps the sink noise below the input pairs
+xmsq fold_p ib sq_deg vss sg13_hv_nmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ 60 uA for the cascode
+xrsq sq_deg vss vss rppd w=2u l=31.8u b=0
+xmsn fold_n it sn_deg vss sg13_hv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xrsn sn_deg vss vss rppd w=4u l=31.8u b=0
+xmsm fold_n ib sm_deg vss sg13_hv_nmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+xrsm sm_deg vss vss rppd w=2u l=31.8u b=0
 xmcp mirror vcf fold_p vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ folding cascodes at 60 uA
 xmcn gn vcf fold_n vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmtp top_p mirror tp_deg vdd sg13_hv_pmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ short for a fast mirror pole
