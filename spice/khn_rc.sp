@@ -9,17 +9,20 @@ xr3b x2 vag vss rppd w=2u l=31.3u b=0
 xr4a x3 vag vss rppd w=2u l=31.3u b=0
 xr4b x3 vag vss rppd w=2u l=31.3u b=0
 
-* integrating capacitors from one 0.47 pf unit
-xc1a c1 vag cap_cmim w=17.5u l=17.5u $ passive q 0.5 leaves room for the conveyors' excess phase
-xc1b c1 vag cap_cmim w=17.5u l=17.5u
-xc2a c2 vag cap_cmim w=17.5u l=17.5u $ four times c1, passive f0 20.6 mhz
-xc2b c2 vag cap_cmim w=17.5u l=17.5u
-xc2c c2 vag cap_cmim w=17.5u l=17.5u
-xc2d c2 vag cap_cmim w=17.5u l=17.5u
-xc2e c2 vag cap_cmim w=17.5u l=17.5u
-xc2f c2 vag cap_cmim w=17.5u l=17.5u
-xc2g c2 vag cap_cmim w=17.5u l=17.5u
-xc2h c2 vag cap_cmim w=17.5u l=17.5u
+* integrating capacitors from one 0.35 pf unit
+xc1a c1 vag cap_cmim w=15.1u l=15.1u $ passive q 0.43 leaves room for the conveyors' excess phase
+xc1b c1 vag cap_cmim w=15.1u l=15.1u
+xc2a c2 vag cap_cmim w=15.1u l=15.1u $ 5.5 times c1, passive f0 23.8 mhz
+xc2b c2 vag cap_cmim w=15.1u l=15.1u
+xc2c c2 vag cap_cmim w=15.1u l=15.1u
+xc2d c2 vag cap_cmim w=15.1u l=15.1u
+xc2e c2 vag cap_cmim w=15.1u l=15.1u
+xc2f c2 vag cap_cmim w=15.1u l=15.1u
+xc2g c2 vag cap_cmim w=15.1u l=15.1u
+xc2h c2 vag cap_cmim w=15.1u l=15.1u
+xc2i c2 vag cap_cmim w=15.1u l=15.1u
+xc2j c2 vag cap_cmim w=15.1u l=15.1u
+xc2k c2 vag cap_cmim w=15.1u l=15.1u
 
 * analog ground decoupling
 xcvag01 vag vss cap_cmim w=28.28u l=28.28u $ 25 units of 1.2 pf, 30 pf makes the buffer output pole dominant
