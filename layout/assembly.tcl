@@ -8,9 +8,9 @@ load kaglif_core
 
 # instance, cell, and the bus line that each port of the cell lands on
 set instances {
-    xu1 dvcc {y1 a y2 c1 ref vag x x1 xs x1:s zp1 c1 zp2 ihp zn vss ib ib1 vdd vdd vss vss}
-    xu2 dvcc {y1 c1 y2 vag ref vag x x2 xs x2:s zp1 c2 zp2 ibp zn vss ib ib2 vdd vdd vss vss}
-    xu3 dvcc {y1 c2 y2 vag ref vag x x3 xs x3:s zp1 ilp zp2 vss zn a ib ib3 vdd vdd vss vss}
+    xu1 dvcc {y1 a y2 c1 ref vag x x1 xs x1:s zp1 c1 zp2 ihp zn vss ib ib1 it it1 vdd vdd vss vss}
+    xu2 dvcc {y1 c1 y2 vag ref vag x x2 xs x2:s zp1 c2 zp2 ibp zn vss ib ib2 it it2 vdd vdd vss vss}
+    xu3 dvcc {y1 c2 y2 vag ref vag x x3 xs x3:s zp1 ilp zp2 vss zn a ib ib3 it it3 vdd vdd vss vss}
     xrc khn_rc {a a c1 c1 c2 c2 x1 x1 x1:s x1:s x2 x2 x2:s x2:s x3 x3 x3:s x3:s vag vag vss vss}
 }
 
@@ -18,40 +18,55 @@ set instances {
 # join only at the resistor. Each shield is a vss line as long as its two neighbours.
 set bus {
     x1 x1:s shield x2 x2:s shield x3 x3:s shield a shield c1 shield c2 shield vag shield
-    ihp shield ibp shield ilp shield ib1 ib2 ib3 {vdd 2.0} {vss 2.0}
+    ihp shield ibp shield ilp shield ib1 ib2 ib3 it1 it2 it3 {vdd 2.0} {vss 2.0}
 }
-set ports {a ilp ibp ihp vag ib1 ib2 ib3 vdd vss}
+set ports {a ilp ibp ihp vag ib1 ib2 ib3 it1 it2 it3 vdd vss}
 set right $edges(dvcc)
-set span 4.0
+set places {}
+set bx [expr {$right + 2.0}]
 foreach entry $bus {
     lassign $entry net width
-    set span [expr {$span + ($width eq "" ? 0.4 : $width) + 0.6}]
+    if {$width eq ""} { set width 0.4 }
+    lappend places [expr {$bx + $width / 2.0}] $width
+    set bx [expr {$bx + $width + 0.6}]
 }
+set span [expr {$bx - $right + 2.0}]
 
-# conveyors stacked from the top, left of the bus; khn_rc turned over right of it, CVAG
-# under the vag star, with its tracks just above those of u2, because stubs from both
-# sides must never share a level
-set top [lindex $bounds(dvcc) 3]
-set y [expr {-$top}]
+# conveyors stacked upwards from u3, left of the bus; khn_rc mirrored right of it, with
+# its resistors level with u2
+lassign $bounds(dvcc) x1 y1 x2 y2
+set pitch [expr {$y2 - $y1 + 3.0}]
+set top [expr {3 * $pitch - 3.0}]
 set reach {}
+set stubs {}
 foreach {name cell nets} $instances {
-    lassign $bounds($cell) x1 y1 x2 y2
     if {$cell eq "dvcc"} {
-        set oy [expr {$y - $y2}]
+        set oy [expr {(3 - [string index $name 2]) * $pitch - $y1}]
         set start $right
         getcell $cell child 0 0 parent [um 0] [um $oy]
-        set y [expr {$oy + $y1 - 3.0}]
-        lappend origins $oy
     } else {
-        set oy [expr {[lindex $origins 1] + 2.5}]
+        set oy [expr {max(0.0, 1.5 * $pitch - [dict get $levels($cell) x2])}]
         set start [expr {$right + $span}]
-        getcell $cell 180 child 0 0 parent [um [expr {$start + $edges($cell)}]] [um $oy]
+        getcell $cell h child 0 0 parent [um [expr {$start + $edges($cell)}]] [um $oy]
     }
     identify $name
     foreach {port net} $nets {
-        set level [dict get $levels($cell) $port]
-        set ty [expr {$cell eq "dvcc" ? $oy + $level : $oy - $level}]
-        dict lappend reach $net [list $ty [expr {$port in {vdd vss} ? 1.0 : 0.3}] $start]
+        set ty [expr {$oy + [dict get $levels($cell) $port]}]
+        set tw [expr {$port in {vdd vss} ? 1.0 : 0.3}]
+        dict lappend reach $net [list $ty $tw $start]
+        set column [lindex $places [expr {2 * [lsearch -exact -index 0 $bus $net]}]]
+        lappend stubs [list $net $ty $tw [expr {min($start, $column)}] [expr {max($start, $column)}]]
+    }
+}
+
+# stubs from both sides must never share a level where they overlap
+foreach one $stubs {
+    lassign $one net ty tw a b
+    foreach other $stubs {
+        lassign $other net2 ty2 tw2 a2 b2
+        if {$net ne $net2 && $a < $b2 && $a2 < $b && abs($ty - $ty2) < ($tw + $tw2) / 2.0 + 0.3} {
+            error "stubs of $net and $net2 meet at $ty um"
+        }
     }
 }
 
@@ -76,18 +91,15 @@ for {set i 0} {$i < [llength $bus]} {incr i} {
 
 # bus: stubs on metal3 from each track end, lines on metal4, shields tied to vss by a
 # metal3 bar over the stubs
-set bx [expr {$right + 2.0}]
 set first ""
 for {set i 0} {$i < [llength $bus]} {incr i} {
-    lassign [lindex $bus $i] net width
-    if {$width eq ""} { set width 0.4 }
-    set bx [expr {$bx + $width / 2.0}]
+    set net [lindex $bus $i 0]
+    lassign [lrange $places [expr {2 * $i}] [expr {2 * $i + 1}]] bx width
     if {$net eq "shield"} {
         lassign [dict get $extent shield$i] low upper
         rect metal4 [expr {$bx - $width / 2.0}] $low [expr {$bx + $width / 2.0}] $upper
         via 3 $bx $bar 0.25 0.15
         if {$first eq ""} { set first $bx }
-        set bx [expr {$bx + $width / 2.0 + 0.6}]
         continue
     }
     set length 0.0
@@ -113,8 +125,7 @@ for {set i 0} {$i < [llength $bus]} {incr i} {
         foreach offset {-0.6 0 0.6} { via 3 [expr {$bx + $offset}] $bar 0.25 0.15 }
         rect metal3 [expr {$first - 0.25}] [expr {$bar - 0.15}] [expr {$bx + $width / 2.0}] [expr {$bar + 0.15}]
     }
-    set bx [expr {$bx + $width / 2.0 + 0.6}]
 }
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "kaglif_core %.1f um by %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+puts [format "kaglif_core %.1f um by %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]

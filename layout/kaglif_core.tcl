@@ -8,6 +8,7 @@ snap internal
 proc um {value} { return [format %.3fum [expr {round($value * 200) / 200.0}]] }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::measuring} return
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
@@ -26,6 +27,7 @@ proc via {n x y {dx 0.15} {dy 0.25}} {
 }
 
 proc place {cell x y} {
+    if {$::measuring} return
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
@@ -51,11 +53,13 @@ proc write_block {file name x y} {
 
 # device cells
 proc mos_cell {type w l} {
+    if {$::measuring} return
     return [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0]
 }
 
 proc res_cell {w l} {
     global gds
+    if {$::measuring} return
     set key [format "extblock_%d_%d" [expr {round($w * 1000)}] [expr {round($l * 1000)}]]
     if {[cellname list exists $key] == 0} {
         set edit [cellname list self]
@@ -68,7 +72,13 @@ proc res_cell {w l} {
 }
 
 proc cap_cell {size count} {
+    if {$::measuring} return
     return [magic::gencell_makecell sg13g2::cap_cmim w $size l $size nx 1 ny $count]
+}
+
+proc raise {y} {
+    global ceiling
+    set ceiling [expr {max($ceiling, $y)}]
 }
 
 # pins: net, layer (metal2 or metal4), x, and the y where the wire leaves the device
@@ -132,6 +142,7 @@ proc group {type bulk fingers {guarded {}}} {
         set previous [list $gate $xc $high]
     }
     set right [expr {$x - 0.1}]
+    raise [expr {$tap + 1.0}]
     if {$type eq "pmos"} {
         rect nwell [expr {$left - 0.7}] [expr {$base - 0.8}] [expr {$right + 0.7}] [expr {$tap + 1.0}]
         rect hvnsd $left [expr {$tap - 0.3}] $right [expr {$tap + 0.3}]
@@ -178,6 +189,7 @@ proc resistor {w l ends} {
     } else {
         pin $last metal2 $xc [expr {$yc - $pad}]
     }
+    raise [expr {$yc + $pad + 0.6}]
     set x [expr {$x + 0.7 + $segments * $pitch + 0.3}]
 }
 
@@ -208,35 +220,137 @@ proc capacitor {size count top bottom {columns 1}} {
     square via5 $right [expr {$base + 1.6}] 0.62
     via 4 $right [expr {$base + 0.5}]
     pin $top metal4 $right [expr {$base + 0.5}]
+    raise [expr {$y0 + ($count - 1) * $pitch + $half + 0.5}]
     set x [expr {$x + $columns * ($size + 1.8) + 1.0}]
 }
 
+# common-centroid array of single MIM units. Each net (with its unit count) takes
+# point-symmetric pairs of places from the centre outwards, an odd count the centre
+# itself. Spare places and a ring around the grid hold dummies, whose top plate is
+# shorted to the shared bottom plate so that LVS drops them. Under each row a lane
+# takes every top plate down through TopVia1 to one metal4 track per net.
+proc cap_array {size columns rows nets bottom} {
+    global x base
+    set cx [expr {($columns - 1) / 2.0}]
+    set cy [expr {($rows - 1) / 2.0}]
+    set free {}
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            lappend free [list $i $j [expr {($i - $cx) ** 2 + ($j - $cy) ** 2}]]
+        }
+    }
+    set free [lsort -real -index 2 $free]
+    set units {}
+    foreach {net count} $nets {
+        if {$count % 2} {
+            if {[lindex $free 0 2] != 0} { error "$net needs a centre place" }
+            dict set units [lrange [lindex $free 0] 0 1] $net
+            set free [lrange $free 1 end]
+            incr count -1
+        }
+        for {} {$count > 0} {incr count -2} {
+            set index [lsearch -exact -index 2 -not -real $free 0]
+            if {$index < 0} { error "no place left for $net" }
+            lassign [lindex $free $index] i j
+            set mirror [list [expr {$columns - 1 - $i}] [expr {$rows - 1 - $j}]]
+            dict set units [list $i $j] $net
+            dict set units $mirror $net
+            set free [lsearch -all -inline -not -regexp $free "^($i $j|$mirror) "]
+        }
+    }
+
+    set half [expr {$size / 2.0 + 0.6}]
+    set pitch [expr {$size + 1.8}]
+    set rise [expr {$size + 5.3}]
+    set left [expr {$x + 1.0 + [llength $nets]}]
+    set cell [cap_cell $size 1]
+    set netnames {}
+    foreach {net count} $nets { lappend netnames $net }
+    for {set j 0} {$j < $rows + 2} {incr j} {
+        set lane [expr {$base + 1.0 + $j * $rise}]
+        set yc [expr {$lane + 4.0 + $half}]
+        rect metal5 $left [expr {$yc - $half}] [expr {$left + ($columns + 2) * $pitch - 0.6}] [expr {$yc + $half}]
+        set reach {}
+        for {set i 0} {$i < $columns + 2} {incr i} {
+            set xc [expr {$left + $half + $i * $pitch}]
+            place $cell $xc $yc
+            set patch [expr {$xc + $half - 3.0}]
+            rect metal6 [expr {$patch - 0.82}] [expr {$lane + 1.3}] [expr {$patch + 0.82}] [expr {$yc - $half + 2.0}]
+            square via5 $patch [expr {$lane + 2.6}] 0.62
+            set key [list [expr {$i - 1}] [expr {$j - 1}]]
+            if {![dict exists $units $key]} {
+                rect metal5 [expr {$patch - 0.5}] [expr {$lane + 2.0}] [expr {$patch + 0.5}] [expr {$yc - $half + 0.5}]
+                continue
+            }
+            rect metal5 [expr {$patch - 0.5}] [expr {$lane + 0.2}] [expr {$patch + 0.5}] [expr {$lane + 3.2}]
+            set k [lsearch -exact $netnames [dict get $units $key]]
+            via 4 $patch [expr {$lane + 0.5 + 0.8 * $k}] 0.25 0.15
+            dict set reach $k $patch
+        }
+        dict for {k end} $reach {
+            set line [expr {$x + 0.6 + $k}]
+            set ty [expr {$lane + 0.5 + 0.8 * $k}]
+            rect metal4 [expr {$line - 0.25}] [expr {$ty - 0.15}] [expr {$end + 0.25}] [expr {$ty + 0.15}]
+            via 3 $line $ty 0.15 0.25
+            dict set tops $k $ty
+        }
+    }
+    dict for {k ty} $tops {
+        set line [expr {$x + 0.6 + $k}]
+        rect metal3 [expr {$line - 0.15}] [expr {$base + 0.25}] [expr {$line + 0.15}] $ty
+        via 3 $line [expr {$base + 0.5}]
+        pin [lindex $netnames $k] metal4 $line [expr {$base + 0.5}]
+    }
+    rect metal5 $left [expr {$base + 0.1}] [expr {$left + 1.0}] [expr {$base + 5.0 + ($rows + 1) * $rise + $half}]
+    via 4 [expr {$left + 0.5}] [expr {$base + 0.4}]
+    pin $bottom metal4 [expr {$left + 0.5}] [expr {$base + 0.4}]
+    raise [expr {$base + 1.0 + ($rows + 2) * $rise}]
+    set x [expr {$left + ($columns + 2) * $pitch + 1.0}]
+}
+
 # channel of metal3 tracks under the row, each entry a net (or a sense track such as
-# x1:s) with its width and the space above it. A track takes the highest level that it
-# clears in the order given, so the nets listed first sit next to their pins. Port and
-# sense tracks run on to the right edge, where the label sits. An entry "shield" puts a
-# vss track over the full length of the two tracks beside it, each on a level of its
-# own. A shield is tied to every vss drop that it crosses, and to a strap at the edge
-# when it runs that far.
-proc channel {tracks ports} {
-    global pins x edges levels
-    set edge [expr {$x + 2.0}]
+# x1:s) with its width and the space above it. Nets that no entry names follow with
+# the default width and space. A track takes the highest level that it clears in the
+# order given, so the nets listed first sit next to their pins. Tracks of the nets in
+# exits (by default every port) run on to the right edge, where the label sits. An
+# entry "shield" puts a vss track over the full length of the two tracks beside it,
+# each on a level of its own. A shield is tied to every vss drop that it crosses, and
+# to a strap at the edge when it runs that far. Returns the channel depth.
+proc channel {tracks ports {exits *}} {
+    global pins x base edges levels measuring
+    if {$exits eq "*"} { set exits $ports }
+    set edge [expr {[info exists ::edge] ? $::edge : $x + 2.0}]
+    if {$x + 2.0 > $edge + 0.001} { error "row ends at $x, past the edge" }
     set cell [cellname list self]
     set edges($cell) [expr {$edge + 0.25}]
-    set levels($cell) {}
+    set used {}
+    foreach item $pins {
+        foreach net [lindex $item 0] {
+            if {$net ni $used} { lappend used $net }
+        }
+    }
     set names {}
     set count 0
     set entries {}
     foreach entry $tracks {
-        if {[lindex $entry 0] eq "shield"} { set entry [lreplace $entry 0 0 vss:shield[incr count]] }
+        if {[lindex $entry 0] eq "shield"} {
+            set entry [lreplace $entry 0 0 vss:shield[incr count]]
+        } elseif {[lindex $entry 0] ni $used} {
+            continue
+        }
         lappend entries $entry
         lappend names [lindex $entry 0]
+    }
+    foreach net $used {
+        if {$net ni $names} {
+            lappend entries $net
+            lappend names $net
+        }
     }
 
     set reach {}
     foreach item $pins {
         foreach net [lindex $item 0] {
-            if {$net ni $names} { error "net $net has no track" }
             dict lappend reach $net [lindex $item 2]
         }
     }
@@ -246,7 +360,7 @@ proc channel {tracks ports} {
         if {[string match vss:shield* $name]} continue
         set columns [expr {[dict exists $reach $name] ? [dict get $reach $name] : {}}]
         set net [lindex [split $name :] 0]
-        set port [expr {$net in $ports && ($name eq $net || [string match *:s $name])}]
+        set port [expr {$net in $exits && ($name eq $net || [string match *:s $name])}]
         if {$port} { lappend columns $edge }
         if {[llength $columns] == 0} { error "track $name has no pin" }
         dict set spans $name [list [expr {[tcl::mathfunc::min {*}$columns] - 0.25}] [expr {[tcl::mathfunc::max {*}$columns] + 0.25}] $port]
@@ -287,7 +401,8 @@ proc channel {tracks ports} {
         lset rows $row [concat [lindex $rows $row] [list [list $x1 $x2]]]
         dict set placed $name [list $row $x1 $x2 $width $space $port]
     }
-    set y 0.0
+    set top [expr {$base - 1.5}]
+    set y $top
     for {set row 0} {$row < [llength $rows]} {incr row} {
         set width 0.0
         set space 0.0
@@ -300,6 +415,19 @@ proc channel {tracks ports} {
         set y [expr {$y - $space - $width / 2.0}]
         set level($row) $y
         set y [expr {$y - $width / 2.0}]
+    }
+    if {$measuring} { return [expr {$top - $y}] }
+
+    # a rising link lands through a metal4 pad, which no gate drop from above may pass
+    foreach rise $pins {
+        lassign $rise net layer column
+        if {$layer ne "metal5"} continue
+        foreach item $pins {
+            lassign $item nets layer px py
+            if {$layer eq "metal4" && $py > $top && abs($px - $column) < 0.6 && $net ni $nets} {
+                error "link $net at $column um lands under the drop of $nets"
+            }
+        }
     }
 
     # shields join every vss drop inside their span
@@ -328,17 +456,22 @@ proc channel {tracks ports} {
         lappend pins [list [concat vss $strap] metal4 [expr {$edge - 1.0}] $py]
     }
 
-    # drops from the pins, then the tracks
+    # drops from the pins, then the tracks; links from the row below rise on metal5,
+    # clear of the metal2 and metal4 drops that come down from this row
     foreach item $pins {
         lassign $item nets layer px py
         set n [expr {$layer eq "metal2" ? 2 : 3}]
         set low $py
+        set high $py
+        if {$layer eq "metal5"} { via 4 $px $py }
         foreach net $nets {
             set ty $level([lindex [dict get $placed $net] 0])
-            set low [expr {min($low, $ty)}]
+            set low [expr {min($low, $ty - 0.15)}]
+            set high [expr {max($high, $ty + 0.15)}]
             via $n $px $ty 0.25 0.15
+            if {$layer eq "metal5"} { via 4 $px $ty 0.25 0.15 }
         }
-        rect $layer [expr {$px - 0.1}] [expr {$low - 0.15}] [expr {$px + 0.1}] $py
+        rect $layer [expr {$px - 0.1}] $low [expr {$px + 0.1}] $high
     }
     dict for {name item} $placed {
         lassign $item row x1 x2 width space port
@@ -352,16 +485,60 @@ proc channel {tracks ports} {
             if {$net eq $name} { port make [expr {[lsearch -exact $ports $net] + 1}] }
         }
     }
+    return [expr {$top - $y}]
+}
+
+# nets carried up through the row to the channel above, on metal4 columns of their own
+proc link {nets {pitch 0.8}} {
+    global x links
+    set x [expr {$x + 0.6}]
+    foreach net $nets {
+        lappend links [list $net $x]
+        set x [expr {$x + $pitch}]
+    }
+    set x [expr {$x - $pitch + 0.8}]
+}
+
+# a row of devices over its own channel, stacked on the row below. The body runs twice,
+# first to size the channel that its pins need, then to draw the row just above it.
+proc row {tracks exits body} {
+    global x base pins ceiling measuring links rising roof
+    set below $rising
+    foreach pass {1 0} {
+        set measuring $pass
+        set x 0.0
+        set pins $below
+        set links {}
+        set ceiling $base
+        uplevel 1 $body
+        foreach link $links {
+            pin [lindex $link 0] metal4 [lindex $link 1] $ceiling
+        }
+        set depth [channel $tracks $::terminals $exits]
+        if {$pass} { set base [expr {$roof + $depth + 2.5}] }
+    }
+    puts [format "row %.1f um wide, channel and devices from %.1f to %.1f um" $x [expr {$base - 1.5 - $depth}] $ceiling]
+    set roof $ceiling
+    set rising {}
+    foreach link $links {
+        lappend rising [list [lindex $link 0] metal5 [lindex $link 1] $ceiling]
+    }
 }
 
 proc begin {cell} {
-    global pins x base
+    global pins x base levels rising roof ceiling
     cellname create $cell
     load $cell
     set pins {}
     set x 0.0
     set base 1.5
+    set ceiling $base
+    set levels($cell) {}
+    set rising {}
+    set roof -1.0
 }
+
+set measuring 0
 
 source $root/layout/khn_rc.tcl
 source $root/layout/dvcc.tcl
