@@ -33,11 +33,34 @@ foreach entry $bus {
 set span [expr {$bx - $right + 2.0}]
 
 # conveyors stacked upwards from u3, left of the bus; khn_rc mirrored right of it, with
-# its resistors level with u2
+# its resistors level with u2, moved by steps until no stub of its own meets one of a
+# conveyor on the same level
+proc stubs {cell oy start nets} {
+    global levels bus places
+    set result {}
+    foreach {port net} $nets {
+        set ty [expr {$oy + [dict get $levels($cell) $port]}]
+        set column [lindex $places [expr {2 * [lsearch -exact -index 0 $bus $net]}]]
+        lappend result [list $net $ty [expr {$port in {vdd vss} ? 1.0 : 0.3}] $start $column]
+    }
+    return $result
+}
+
+proc clash {ours theirs} {
+    foreach one $ours {
+        lassign $one net ty tw start column
+        foreach other $theirs {
+            lassign $other net2 ty2 tw2 start2 column2
+            set apart [expr {max($start, $column) < min($start2, $column2) || max($start2, $column2) < min($start, $column)}]
+            if {$net ne $net2 && !$apart && abs($ty - $ty2) < ($tw + $tw2) / 2.0 + 0.3} { return 1 }
+        }
+    }
+    return 0
+}
+
 lassign $bounds(dvcc) x1 y1 x2 y2
 set pitch [expr {$y2 - $y1 + 3.0}]
 set top [expr {3 * $pitch - 3.0}]
-set reach {}
 set stubs {}
 foreach {name cell nets} $instances {
     if {$cell eq "dvcc"} {
@@ -45,29 +68,18 @@ foreach {name cell nets} $instances {
         set start $right
         getcell $cell child 0 0 parent [um 0] [um $oy]
     } else {
-        set oy [expr {max(0.0, 1.5 * $pitch - [dict get $levels($cell) x2])}]
         set start [expr {$right + $span}]
+        set oy [expr {max(0.0, 1.5 * $pitch - [dict get $levels($cell) x2])}]
+        while {[clash [stubs $cell $oy $start $nets] $stubs]} { set oy [expr {$oy + 0.5}] }
         getcell $cell h child 0 0 parent [um [expr {$start + $edges($cell)}]] [um $oy]
     }
     identify $name
-    foreach {port net} $nets {
-        set ty [expr {$oy + [dict get $levels($cell) $port]}]
-        set tw [expr {$port in {vdd vss} ? 1.0 : 0.3}]
-        dict lappend reach $net [list $ty $tw $start]
-        set column [lindex $places [expr {2 * [lsearch -exact -index 0 $bus $net]}]]
-        lappend stubs [list $net $ty $tw [expr {min($start, $column)}] [expr {max($start, $column)}]]
-    }
+    set stubs [concat $stubs [stubs $cell $oy $start $nets]]
 }
-
-# stubs from both sides must never share a level where they overlap
-foreach one $stubs {
-    lassign $one net ty tw a b
-    foreach other $stubs {
-        lassign $other net2 ty2 tw2 a2 b2
-        if {$net ne $net2 && $a < $b2 && $a2 < $b && abs($ty - $ty2) < ($tw + $tw2) / 2.0 + 0.3} {
-            error "stubs of $net and $net2 meet at $ty um"
-        }
-    }
+set reach {}
+foreach stub $stubs {
+    lassign $stub net ty tw start
+    dict lappend reach $net [list $ty $tw $start]
 }
 
 # extents of the bus lines

@@ -309,7 +309,7 @@ proc cap_array {size columns rows nets bottom} {
 }
 
 # channel of metal3 tracks under the row, each entry a net (or a sense track such as
-# x1:s) with its width and the space above it. Nets that no entry names follow with
+# x1:s) with its width and the space kept on either side of it. Nets that no entry names follow with
 # the default width and space. A track takes the highest level that it clears in the
 # order given, so the nets listed first sit next to their pins. Tracks of the nets in
 # exits (by default every port) run on to the right edge, where the label sits. An
@@ -403,13 +403,16 @@ proc channel {tracks ports {exits *}} {
     }
     set top [expr {$base - 1.5}]
     set y $top
+    set under 0.0
     for {set row 0} {$row < [llength $rows]} {incr row} {
         set width 0.0
-        set space 0.0
+        set space $under
+        set under 0.0
         dict for {name item} $placed {
             if {[lindex $item 0] == $row} {
                 set width [expr {max($width, [lindex $item 3])}]
                 set space [expr {max($space, [lindex $item 4])}]
+                set under [expr {max($under, [lindex $item 4])}]
             }
         }
         set y [expr {$y - $space - $width / 2.0}]
