@@ -63,6 +63,7 @@ row {
     group nmos vss [output_half n device $drains(n)]
     set x [expr {max($x, 159.4)}]
     link {gn}
+    set x [expr {max($x, 194.0)}]
     group nmos vss [output_half n cascode $drains(n)]
     link {x zp1 zp2} 2.0
 }
@@ -103,6 +104,7 @@ row {
     group pmos vdd [output_half p device $drains(p)]
     set x [expr {max($x, 159.4)}]
     link {gn gp} 2.0
+    set x [expr {max($x, 195.0)}]
     group pmos vdd [output_half p cascode $drains(p)]
 }
 
@@ -149,14 +151,15 @@ row {
     {fold_n 0.3 0.8} {fold_p 0.3 0.8} {mirror 0.3 0.8} {gn 0.3 0.8} {gp 0.3 0.8}
 } {} {
     link [concat $bias ib it]
-    capacitor 14 1 tp_deg vdd
-    capacitor 14 1 tn_deg vdd
-    resistor 2 16 {tp_deg vdd 2}
-    resistor 2 16 {tn_deg vdd 2}
     resistor 4 15.9 {sp_deg vss 2}
     resistor 2 15.9 {sq_deg vss 2}
     resistor 2 15.9 {sm_deg vss 2}
     resistor 4 15.9 {sn_deg vss 2}
+    set x [expr {max($x, 73.0)}]
+    capacitor 14 1 tp_deg vdd
+    capacitor 14 1 tn_deg vdd
+    resistor 2 16 {tp_deg vdd 2}
+    resistor 2 16 {tn_deg vdd 2}
     set x [expr {max($x, 122.4)}]
     group pmos vdd {
         dummy 6 0.5 - - -

@@ -228,7 +228,8 @@ proc capacitor {size count top bottom {columns 1}} {
 # point-symmetric pairs of places from the centre outwards, an odd count the centre
 # itself. Spare places and a ring around the grid hold dummies, whose top plate is
 # shorted to the shared bottom plate so that LVS drops them. Under each row a lane
-# takes every top plate down through TopVia1 to one metal4 track per net.
+# takes every top plate down through TopVia1 to one metal4 track per net, which
+# metal3 lines at the right join.
 proc cap_array {size columns rows nets bottom} {
     global x base
     set cx [expr {($columns - 1) / 2.0}]
@@ -262,41 +263,44 @@ proc cap_array {size columns rows nets bottom} {
     set half [expr {$size / 2.0 + 0.6}]
     set pitch [expr {$size + 1.8}]
     set rise [expr {$size + 5.3}]
-    set left [expr {$x + 1.0 + [llength $nets]}]
+    set left [expr {$x + 1.0}]
+    set right [expr {$left + ($columns + 2) * $pitch + 0.4}]
     set cell [cap_cell $size 1]
     set netnames {}
     foreach {net count} $nets { lappend netnames $net }
     for {set j 0} {$j < $rows + 2} {incr j} {
         set lane [expr {$base + 1.0 + $j * $rise}]
         set yc [expr {$lane + 4.0 + $half}]
-        rect metal5 $left [expr {$yc - $half}] [expr {$left + ($columns + 2) * $pitch - 0.6}] [expr {$yc + $half}]
+        rect metal5 $left [expr {$yc - $half}] [expr {$right - 1.0}] [expr {$yc + $half}]
         set reach {}
         for {set i 0} {$i < $columns + 2} {incr i} {
             set xc [expr {$left + $half + $i * $pitch}]
             place $cell $xc $yc
             set patch [expr {$xc + $half - 3.0}]
-            rect metal6 [expr {$patch - 0.82}] [expr {$lane + 1.3}] [expr {$patch + 0.82}] [expr {$yc - $half + 2.0}]
-            square via5 $patch [expr {$lane + 2.6}] 0.62
+            rect metal6 [expr {$patch - 0.82}] [expr {$lane + 1.7}] [expr {$patch + 0.82}] [expr {$yc - $half + 2.0}]
+            square via5 $patch [expr {$lane + 3.0}] 0.62
             set key [list [expr {$i - 1}] [expr {$j - 1}]]
             if {![dict exists $units $key]} {
-                rect metal5 [expr {$patch - 0.5}] [expr {$lane + 2.0}] [expr {$patch + 0.5}] [expr {$yc - $half + 0.5}]
+                rect metal5 [expr {$patch - 0.5}] [expr {$lane + 2.4}] [expr {$patch + 0.5}] [expr {$yc - $half + 0.5}]
                 continue
             }
-            rect metal5 [expr {$patch - 0.5}] [expr {$lane + 0.2}] [expr {$patch + 0.5}] [expr {$lane + 3.2}]
+            rect metal5 [expr {$patch - 0.5}] [expr {$lane + 0.2}] [expr {$patch + 0.5}] [expr {$lane + 3.6}]
             set k [lsearch -exact $netnames [dict get $units $key]]
-            via 4 $patch [expr {$lane + 0.5 + 0.8 * $k}] 0.25 0.15
-            dict set reach $k $patch
+            via 4 $patch [expr {$lane + 1.1 + 1.2 * $k}] 0.25 0.15
+            if {![dict exists $reach $k]} { dict set reach $k $patch }
         }
-        dict for {k end} $reach {
-            set line [expr {$x + 0.6 + $k}]
-            set ty [expr {$lane + 0.5 + 0.8 * $k}]
-            rect metal4 [expr {$line - 0.25}] [expr {$ty - 0.15}] [expr {$end + 0.25}] [expr {$ty + 0.15}]
+
+        # tracks kept off the bottom plates on either side of the lane
+        dict for {k start} $reach {
+            set line [expr {$right + 2.0 * $k}]
+            set ty [expr {$lane + 1.1 + 1.2 * $k}]
+            rect metal4 [expr {$start - 0.25}] [expr {$ty - 0.15}] [expr {$line + 0.25}] [expr {$ty + 0.15}]
             via 3 $line $ty 0.15 0.25
             dict set tops $k $ty
         }
     }
     dict for {k ty} $tops {
-        set line [expr {$x + 0.6 + $k}]
+        set line [expr {$right + 2.0 * $k}]
         rect metal3 [expr {$line - 0.15}] [expr {$base + 0.25}] [expr {$line + 0.15}] $ty
         via 3 $line [expr {$base + 0.5}]
         pin [lindex $netnames $k] metal4 $line [expr {$base + 0.5}]
@@ -305,7 +309,7 @@ proc cap_array {size columns rows nets bottom} {
     via 4 [expr {$left + 0.5}] [expr {$base + 0.4}]
     pin $bottom metal4 [expr {$left + 0.5}] [expr {$base + 0.4}]
     raise [expr {$base + 1.0 + ($rows + 2) * $rise}]
-    set x [expr {$left + ($columns + 2) * $pitch + 1.0}]
+    set x [expr {$right + 2.0 * [llength $netnames] + 1.0}]
 }
 
 # channel of metal3 tracks under the row, each entry a net (or a sense track such as

@@ -1,11 +1,19 @@
 begin khn_rc
 set terminals {a c1 c2 x1 x2 x3 vag vss}
-set edge 101.0
 
 # integrating capacitors, in units of one size
 set unit 17.5
 set c1_units 2
 set c2_units 8
+
+# c1 and c2 share one common-centroid array, two columns wide while it stays short. An
+# odd total takes three columns and an odd number of rows, because c2 then needs the
+# centre place.
+set total [expr {$c1_units + $c2_units}]
+set columns [expr {$total % 2 ? 3 : ($total > 12 ? 4 : 2)}]
+set rows [expr {($total + $columns - 1) / $columns}]
+if {$total % 2 && $rows % 2 == 0} { incr rows }
+set edge [expr {max(101.0, ($columns + 2) * ($unit + 1.8) + 13.0)}]
 
 # cvag, 25 units in columns of nine, nine and seven; only the first top-plate drop is
 # the vag star, so the second joins vag alone
@@ -15,7 +23,7 @@ row {
     group nmos vss {}
     capacitor 28.28 9 {vag vag:r vag:c} vss 2
     capacitor 28.28 7 vag vss
-    set x [expr {max($x, 95.3)}]
+    set x [expr {max($x, $edge - 5.0)}]
     link {vag:r vag:c vss}
 }
 
@@ -32,17 +40,11 @@ row {
     } {
         resistor 2 15.65 [linsert $ends end 2]
     }
-    set x [expr {max($x, 95.3)}]
+    set x [expr {max($x, $edge - 5.0)}]
     link {vag:r vag:c vss}
 }
 
-# c1 and c2 in one common-centroid array, two columns wide while it stays short. An odd
-# total takes three columns and an odd number of rows, because c2 then needs the
-# centre place.
-set total [expr {$c1_units + $c2_units}]
-set columns [expr {$total % 2 ? 3 : ($total > 12 ? 4 : 2)}]
-set rows [expr {($total + $columns - 1) / $columns}]
-if {$total % 2 && $rows % 2 == 0} { incr rows }
+# capacitor array
 row {
     {c1 0.3 1.0} {shield 0.3 1.0} {c2 0.3 1.0} vag:c
 } {c1 c2} {
