@@ -81,7 +81,8 @@ proc raise {y} {
     set ceiling [expr {max($ceiling, $y)}]
 }
 
-# pins: net, layer (metal2 or metal4), x, and the y where the wire leaves the device
+# pins: net, layer (metal2 or metal4, metal5 for a link from the row below), x, and the
+# y where the wire leaves the device
 proc pin {net layer x y} {
     global pins
     lappend pins [list $net $layer $x $y]
@@ -313,13 +314,14 @@ proc cap_array {size columns rows nets bottom} {
 }
 
 # channel of metal3 tracks under the row, each entry a net (or a sense track such as
-# x1:s) with its width and the space kept on either side of it. Nets that no entry names follow with
-# the default width and space. A track takes the highest level that it clears in the
-# order given, so the nets listed first sit next to their pins. Tracks of the nets in
-# exits (by default every port) run on to the right edge, where the label sits. An
-# entry "shield" puts a vss track over the full length of the two tracks beside it,
-# each on a level of its own. A shield is tied to every vss drop that it crosses, and
-# to a strap at the edge when it runs that far. Returns the channel depth.
+# x1:s) with its width and the space kept on either side of it. Nets that no entry
+# names follow with the default width and space. A track takes the highest level that
+# it clears in the order given, so the nets listed first sit next to their pins.
+# Tracks of the nets in exits (by default every port) run on to the right edge, where
+# the label sits. An entry "shield" puts a vss track over the full length of the two
+# tracks beside it, each on a level of its own. A shield is tied to every vss drop
+# that it crosses, and to a strap at the edge when it runs that far. Returns the
+# channel depth.
 proc channel {tracks ports {exits *}} {
     global pins x base edges levels measuring
     if {$exits eq "*"} { set exits $ports }
