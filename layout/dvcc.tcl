@@ -142,8 +142,14 @@ row {
     }
     resistor 1 12 {gn gn_comp 2}
     resistor 1 12 {gp gp_comp 2}
-    capacitor 11 1 gn_comp vss
-    capacitor 11 1 vdd gp_comp
+    resistor 4 15.9 {sp_deg vss 2}
+    resistor 2 15.9 {sq_deg vss 2}
+    resistor 2 15.9 {sm_deg vss 2}
+    resistor 4 15.9 {sn_deg vss 2}
+
+    # up between the sinks' gate drops, and over the bias resistors to the compensation
+    link {sp_deg sq_deg sm_deg sn_deg} 2.38 191.28
+    link {gn_comp gp_comp} 2.0 50.0
 }
 
 # folding stage: mirror, cascodes and sinks
@@ -151,10 +157,8 @@ row {
     {fold_n 0.3 0.8} {fold_p 0.3 0.8} {mirror 0.3 0.8} {gn 0.3 0.8} {gp 0.3 0.8}
 } {} {
     link [concat $bias ib it]
-    resistor 4 15.9 {sp_deg vss 2}
-    resistor 2 15.9 {sq_deg vss 2}
-    resistor 2 15.9 {sm_deg vss 2}
-    resistor 4 15.9 {sn_deg vss 2}
+    capacitor 11 1 gn_comp vss
+    capacitor 11 1 vdd gp_comp
     set x [expr {max($x, 73.0)}]
     capacitor 14 1 tp_deg vdd
     capacitor 14 1 tn_deg vdd

@@ -497,15 +497,16 @@ proc channel {tracks ports {exits *}} {
     return [expr {$top - $y}]
 }
 
-# nets carried up through the row to the channel above, on metal4 columns of their own
-proc link {nets {pitch 0.8}} {
+# nets carried up through the row to the channel above, on metal4 columns of their own,
+# next in the row or from column at through parts that have no metal4
+proc link {nets {pitch 0.8} {at ""}} {
     global x links
-    set x [expr {$x + 0.6}]
+    set column [expr {$at eq "" ? $x + 0.6 : $at}]
     foreach net $nets {
-        lappend links [list $net $x]
-        set x [expr {$x + $pitch}]
+        lappend links [list $net $column]
+        set column [expr {$column + $pitch}]
     }
-    set x [expr {$x - $pitch + 0.8}]
+    if {$at eq ""} { set x [expr {$column - $pitch + 0.8}] }
 }
 
 # a row of devices over its own channel, stacked on the row below. The body runs twice,
