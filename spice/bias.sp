@@ -49,13 +49,20 @@ xmsn kick vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=
 xmk vbp kick vbn vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * analog ground reference
-* five equal 52 kohm units, two below vref give 0.4 vdd at 12.7 ua
+* vref is 0.23 vdd plus 10 ua of core current into 60 kohm. that current rises about 17% from
+* 27 to 85 c against rppd, so vag rises about 0.1 v hot, where the nmos output half runs short
+* half of m3 for 10 ua, not scaled because it sets vag and no conveyor current
+xm12 d12 vbp vdd vdd sg13_hv_pmos w=24u l=2u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u
+* l=1u cascode at twice the w/l of m12, as for m3c
+xm12c vref vbpc d12 vdd sg13_hv_pmos w=24u l=1u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u
+* five equal 52 kohm units above vref and 78 kohm below set the vdd share to 0.23
 xrv1 vdd t1 vss rppd w=1u l=200u b=0
 xrv2 t1 t2 vss rppd w=1u l=200u b=0
-xrv3 t2 vref vss rppd w=1u l=200u b=0
-xrv4 vref t4 vss rppd w=1u l=200u b=0
-xrv5 t4 vss vss rppd w=1u l=200u b=0
-* 2 pf against the 63 kohm divider puts the filter pole near 1.3 mhz
+xrv3 t2 t3 vss rppd w=1u l=200u b=0
+xrv4 t3 t4 vss rppd w=1u l=200u b=0
+xrv5 t4 vref vss rppd w=1u l=200u b=0
+xrv6 vref vss vss rppd w=1u l=300u b=0
+* 2 pf against the 60 kohm at vref puts the filter pole near 1.3 mhz
 xcv vref vss cap_cmim w=36.5u l=36.5u
 
 .ends bias
