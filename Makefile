@@ -15,6 +15,7 @@ tcl-tests:
 	tclsh tests/full_scale.test
 	tclsh tests/plot.test
 	tclsh tests/model_fit.test
+	tclsh tests/crossings.test
 
 # every configuration in signoff/, each run even when another fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
