@@ -66,7 +66,7 @@ tcltest::test summary-missing {a run without levels or margins shows none, never
 tcltest::test selected-pattern {a pattern picks the twelve headroom runs} -body {
     set chosen [crossings::selected {headroom_*}]
     list [llength $chosen] [lindex $chosen 0] [lindex $chosen end]
-} -result {12 headroom_tt_cold_low headroom_fast_hot_high}
+} -result {12 headroom_tt_cold_low headroom_fast}
 
 tcltest::test selected-none {a pattern that names no run fails} -body {
     failure {crossings::selected {headroom_typical_*}}

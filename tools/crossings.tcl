@@ -45,14 +45,14 @@ namespace eval crossings {
         headroom_tt_cold_high {typical devices and passives, -40 C, 3.6 V} tt {temp=-40 vdd=3.6} headroom {--schematic}
         headroom_tt_hot_low {typical devices and passives, 85 C, 3.0 V} tt {temp=85 vdd=3.0} headroom {--schematic}
         headroom_tt_hot_high {typical devices and passives, 85 C, 3.6 V} tt {temp=85 vdd=3.6} headroom {--schematic}
-        headroom_slow_cold_low {slow devices, wcs passives, -40 C, 3.0 V} slow {temp=-40 vdd=3.0} headroom {--schematic}
+        headroom_slow {slow devices, wcs passives, -40 C, 3.0 V, as locked} slow {temp=-40 vdd=3.0} headroom {--schematic}
         headroom_slow_cold_high {slow devices, wcs passives, -40 C, 3.6 V} slow {temp=-40 vdd=3.6} headroom {--schematic}
         headroom_slow_hot_low {slow devices, wcs passives, 85 C, 3.0 V} slow {temp=85 vdd=3.0} headroom {--schematic}
         headroom_slow_hot_high {slow devices, wcs passives, 85 C, 3.6 V} slow {temp=85 vdd=3.6} headroom {--schematic}
         headroom_fast_cold_low {fast devices, bcs passives, -40 C, 3.0 V} fast {temp=-40 vdd=3.0} headroom {--schematic}
         headroom_fast_cold_high {fast devices, bcs passives, -40 C, 3.6 V} fast {temp=-40 vdd=3.6} headroom {--schematic}
         headroom_fast_hot_low {fast devices, bcs passives, 85 C, 3.0 V} fast {temp=85 vdd=3.0} headroom {--schematic}
-        headroom_fast_hot_high {fast devices, bcs passives, 85 C, 3.6 V} fast {temp=85 vdd=3.6} headroom {--schematic}
+        headroom_fast {fast devices, bcs passives, 85 C, 3.6 V, as locked} fast {temp=85 vdd=3.6} headroom {--schematic}
     }
 }
 
