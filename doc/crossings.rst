@@ -1,9 +1,9 @@
 Crossings
 =========
 
-The locked corners pair slow devices with wcs passives, cold and at 3.0 V, and fast devices with bcs passives, hot and at 3.6 V. The specification's ranges (3.0 to 3.6 V, -40 to 85 C, each device and passive corner of the PDK) also allow the other pairings, and a block can stop working at one of these crossings while every locked corner passes. Each block's shortest testbench, with THD added, is run at every crossing on the schematic outside CI, together with a full-scale tone at 20 MHz at both locked corners and a headroom record at the slow one.
+The locked corners pair slow devices with wcs passives, cold and at 3.0 V, and fast devices with bcs passives, hot and at 3.6 V. The specification's ranges (3.0 to 3.6 V, -40 to 85 C, each device and passive corner of the PDK) also allow the other pairings, and a block can stop working at one of these crossings while every locked corner passes. Each block's shortest testbench, with THD added, is run at every crossing on the schematic outside CI, together with a full-scale tone at 20 MHz at both locked corners and a headroom record at the twelve points of the THD row.
 
-The runs use crossings/kaglif.toml. It holds the cells, the spice options and the testbenches of the sign-off configuration, with corners and rows of its own in place of the locked table, so CI never runs it. Its rows repeat the specification's limits for the block figures. The specification sets no limit on the 20 MHz tone or on device headroom, so those rows use 1 dB of compression and 0 V of saturation margin. `make crossings` reruns every case in turn, each with two ngspice processes at most, and regenerates the figures below. It fails when a run prints fewer figures than it must (a crash, a missing tool or log) or when a deck, cell or script that the runs read changes while they are going. A missed row is recorded and does not stop it.
+The runs use crossings/kaglif.toml. It holds the cells, the spice options and the testbenches of the sign-off configuration, with corners and rows of its own in place of the locked table, so CI never runs it. Its rows repeat the specification's limits for the block figures. The specification sets no limit on the 20 MHz tone or on device headroom, so those rows use 1 dB of compression and 0 V of saturation margin. `make crossings` reruns every case in turn, each with two ngspice processes at most, and regenerates the figures below: the block and full-scale runs in doc/crossings_table.rst and the headroom runs in doc/crossings_headroom.rst. `tclsh tools/crossings.tcl PATTERN ...` reruns only the runs whose names match one of the glob patterns (for example `headroom_*`) and rewrites a file only when every run in it was made. The script fails when a run prints fewer figures than it must (a crash, a missing tool or log) or when a deck, cell or script that the runs read changes while they are going. A missed row is recorded and does not stop it.
 
 Corners
 -------
@@ -17,6 +17,11 @@ Corners
      - rppd and cap_cmim
      - Temperature
      - Supply
+   * - tt
+     - tt
+     - typical
+     - -40 C and 85 C
+     - 3.0 V and 3.6 V
    * - slow_hot
      - ss
      - wcs
@@ -40,15 +45,15 @@ Corners
    * - slow
      - ss
      - wcs
-     - -40 C
-     - 3.0 V
+     - -40 C (and 85 C)
+     - 3.0 V (and 3.6 V)
    * - fast
      - ff
      - bcs
-     - 85 C
-     - 3.6 V
+     - 85 C (and -40 C)
+     - 3.6 V (and 3.0 V)
 
-The slow_bcs and fast_wcs corners are run at each of their four points with --at, so the 3.3 V and 27 C written in the configuration are never simulated. The slow and fast corners are the locked ones and carry the full-scale tone, and slow alone the headroom record.
+The slow_bcs and fast_wcs corners are run at each of their four points with --at, so the 3.3 V and 27 C written in the configuration are never simulated. The slow and fast corners are the locked ones and carry the full-scale tone as locked. The headroom record is run at tt, slow and fast at each of the four points of temperature and supply, which are the twelve points of the THD row, so tt is never simulated at 27 C and 3.3 V either.
 
 Testbenches
 -----------
@@ -87,19 +92,19 @@ Testbenches
      - within 1 dB at 100 uA and 25 uA
    * - dvcc in the filter
      - headroom
-     - smallest vds - vdsat of every X and Z output device and cascode in use
-     - at least 0 V
+     - smallest vds - vdsat of every X and Z output device, cascode and input-pair device in use, U3's NMOS X and Z units at the negative peak of X3, U3's input pairs at the positive peak of C2
+     - each at least 0 V
 
 THD is no block's shortest testbench and is added to every run at the crossings.
 
 Results at the crossings
 ------------------------
 
-Every row of the shortest testbenches is met at all ten points. The THD row is missed at three of them, all at 85 C, and met at the other seven. Each run name below is the heading of its figures, where its exact command is given.
+The figures below come from the runs of commit 1f3acdb, with vref rising with temperature and U1's input stage at twice the current of the others. The THD column also gives, in parentheses, the figure of the same run on commit 6ae6eac, before both changes. Each run name is the heading of its figures in doc/crossings_table.rst, where its exact command is given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 10 12 10 10 10 14
+   :widths: 20 9 9 11 9 9 9 11 13
 
    * - Run
      - f3db (MHz)
@@ -107,117 +112,107 @@ Every row of the shortest testbenches is met at all ten points. The THD row is m
      - Least X-loop margin (deg)
      - pm_vag (deg)
      - Conveyor alone (deg)
-     - settle_us
+     - VAG (V)
+     - settle_1u_us
      - thd_dbc
    * - slow_hot
-     - 15.80
-     - -0.010
-     - 59.7 (x3)
-     - 77.1
-     - 84.7
-     - 0.56
-     - -44.5, missed
+     - 15.79
+     - -0.011
+     - 59.9 (x3)
+     - 77.0
+     - 84.8
+     - 1.357
+     - 1.23, 999 printed
+     - -46.48 (-44.50)
    * - fast_cold
-     - 24.36
-     - -0.024
-     - 58.5 (x3)
-     - 75.2
-     - 72.1
-     - 0.43
-     - -51.5
-   * - slow_bcs_cold_low
-     - 24.35
+     - 24.43
      - -0.025
-     - 58.0 (x3)
+     - 53.7 (x1)
+     - 75.2
+     - 72.5
+     - 1.216
+     - 0.89
+     - -51.52 (-51.5)
+   * - slow_bcs_cold_low
+     - 24.40
+     - -0.026
+     - 56.1 (x1)
      - 75.8
-     - 73.5
-     - 0.55
-     - -52.0
-   * - slow_bcs_cold_high
-     - 24.27
-     - -0.027
-     - 59.1 (x3)
-     - 75.5
-     - 73.0
-     - 0.30
-     - -52.2
-   * - slow_bcs_hot_low
-     - 24.00
-     - 0.007
-     - 56.0 (x3)
-     - 75.7
-     - 73.5
-     - 0.54
-     - -47.1
-   * - slow_bcs_hot_high
-     - 24.01
-     - 0.006
-     - 56.9 (x3)
-     - 75.5
      - 73.8
-     - 0.32
-     - -49.0
+     - 1.248
+     - 1.18
+     - -52.01 (-52.0)
+   * - slow_bcs_cold_high
+     - 24.36
+     - -0.027
+     - 55.1 (x1)
+     - 75.5
+     - 73.4
+     - 1.386
+     - 0.76
+     - -52.07 (-52.2)
+   * - slow_bcs_hot_low
+     - 23.95
+     - 0.001
+     - 56.6 (x3)
+     - 75.8
+     - 73.8
+     - 1.448
+     - 1.11, 999 printed
+     - -49.02 (-47.1)
+   * - slow_bcs_hot_high
+     - 24.08
+     - 0.003
+     - 56.5 (x1)
+     - 75.4
+     - 74.1
+     - 1.586
+     - 0.75, 999 printed
+     - -49.17 (-49.0)
    * - fast_wcs_cold_low
-     - 15.89
+     - 15.93
      - -0.030
-     - 62.0 (x3)
+     - 61.3 (x1)
      - 76.4
-     - 83.2
-     - 0.40
-     - -47.7
+     - 83.4
+     - 1.157
+     - 1.00
+     - -47.03 (-47.7)
    * - fast_wcs_cold_high
-     - 15.82
-     - -0.032
-     - 63.0 (x3)
+     - 15.87
+     - -0.033
+     - 60.0 (x1)
      - 75.9
-     - 82.9
-     - 0.22
-     - -47.2
+     - 83.1
+     - 1.295
+     - 0.66, 999 printed
+     - -46.26 (-47.2)
    * - fast_wcs_hot_low
-     - 15.77
-     - 0.006
+     - 15.79
+     - 0.004
      - 60.1 (x3)
-     - 76.4
-     - 83.6
-     - 0.39
-     - -44.0, missed
+     - 76.3
+     - 83.9
+     - 1.321
+     - 0.95, 999 printed
+     - -45.07, missed (-44.0)
    * - fast_wcs_hot_high
-     - 15.76
-     - 0.005
-     - 61.0 (x3)
+     - 15.81
+     - 0.003
+     - 60.9 (x3)
      - 75.9
-     - 83.7
-     - 0.24
-     - -45.4, missed
+     - 83.9
+     - 1.459
+     - 0.71
+     - -45.20, missed (-45.4)
 
-The corner stays between 15.76 MHz (run fast_wcs_hot_high) and 24.36 MHz (run fast_cold), because the passives set it and the active shift tracks them. Fast devices on wcs passives land within 0.1 MHz of run slow_hot, and slow devices on bcs passives within 0.4 MHz of run fast_cold. The smallest X-loop margin is pm_x3 in every run, lowest in run slow_bcs_hot_low (56.0 deg at 131.1 MHz). The conveyor alone keeps at least 72.1 deg (run fast_cold). Its supply current runs from 428.9 uA (run fast_wcs_cold_low) to 838.7 uA (run slow_bcs_hot_high), because the beta-multiplier bias holds gm near 1/R and so draws most for slow devices on low rppd and least for fast devices on high rppd. The bias settles within 0.56 us at every point.
+The corner stays between 15.79 MHz (runs slow_hot and fast_wcs_hot_low) and 24.43 MHz (run fast_cold), because the passives set it and the active shift tracks them. The gain at 1 MHz stays within 0.033 dB. The HP loop (pm_x1) is now the least X-loop margin in six runs and is missed in run fast_cold (53.7 deg), which the sign-off runs at fast, -40 C show with either vref (see Start-up, stability and noise), so it follows from the input stage of U1 and not from VAG. pm_vag keeps at least 75.2 deg and the conveyor alone at least 72.5 deg.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 14 16 16 28
+VAG depends on the passives as well as on temperature. The core current times rppd goes as 1/(mobility x rppd), so bcs rppd and slow devices raise the 10 uA term and wcs rppd and fast devices lower it. VAG thus spans 1.157 V (run fast_wcs_cold_low) to 1.586 V (run slow_bcs_hot_high), against 1.198 to 1.436 V with vref at 0.4 vdd.
 
-   * - Run
-     - thd_dbc
-     - thd_h2_dbc
-     - thd_h3_dbc
-     - Row
-   * - slow_hot
-     - -44.50
-     - -48.84
-     - -49.04
-     - missed (thd, at most -46 dBc)
-   * - fast_wcs_hot_low
-     - -43.97
-     - -48.63
-     - -48.19
-     - missed (thd, at most -46 dBc)
-   * - fast_wcs_hot_high
-     - -45.37
-     - -51.38
-     - -48.51
-     - missed (thd, at most -46 dBc)
+The startup testbench prints 999 us for settle_us in five runs, because VAG at its operating point is more than 5 % away from 0.4 vdd, the testbench's design window, and not because a ramp fails. The settle_1u_us column is the settling time after the 1 us ramp that the testbench measures before that check, and the 100 us ramp settles with it at every point (settle_100u_us is 0).
 
-The three missed points share 85 C and wcs passives. Run slow_hot is worst in the second harmonic and the two fast_wcs runs in the third. The thd testbench prints only the harmonics of the LP current, so it does not show which device produces them, and the headroom record was made at -40 C only. The other hot runs, with bcs passives and the larger current of slow devices on low rppd, reach -47.1 dBc (run slow_bcs_hot_low) and -49.0 dBc (run slow_bcs_hot_high). Every cold run gives -47.2 dBc or better.
+The THD row is missed at fast_wcs_hot_low (-45.07 dBc) and fast_wcs_hot_high (-45.20 dBc), where fast devices on wcs passives give the smallest VAG rise, and met at the other eight. Both are led by the third harmonic (-48.5 and -48.3 dBc), as at the locked hot points. Run slow_hot gains 2.0 dB and run slow_bcs_hot_low 1.9 dB. The two fast_wcs cold runs lose 0.7 and 0.9 dB with VAG 0.04 V and 0.14 V lower than before, and stay met.
 
 Full scale at 20 MHz
 --------------------
@@ -232,81 +227,248 @@ The full_scale testbench drives the DAC source (200 kOhm and 0.3 pF, as in the T
      - full_scale_slow
      - full_scale_fast
    * - LP at 100 uA (fs20_lp_ua)
-     - 35.54 uA
-     - 198.55 uA
+     - 38.94 uA
+     - 88.86 uA
    * - Small-signal LP at 100 uA (fs20_small_ua)
-     - 50.86 uA
-     - 88.79 uA
+     - 51.04 uA
+     - 88.87 uA
    * - Error at 100 uA (fs20_error_db)
-     - -3.11 dB, missed
-     - +6.99 dB, missed
+     - -2.35 dB, missed
+     - -0.001 dB, met
    * - Halves of the window apart at 100 uA (fs20_spread_ua)
-     - 0.013 uA
-     - 0.633 uA
+     - 12.40 uA
+     - 0.000004 uA
    * - LP at 25 uA, small-signal LP at 25 uA
-     - 12.82 uA, 12.71 uA
-     - 22.19 uA, 22.20 uA
+     - 12.75 uA, 12.76 uA
+     - 22.14 uA, 22.22 uA
    * - Error at 25 uA (fs20_error25_db)
-     - +0.071 dB, met
-     - -0.003 dB, met
+     - -0.007 dB, met
+     - -0.029 dB, met
    * - C1 about VAG at 100 uA (fs20_c1_high_v, fs20_c1_low_v)
-     - +1.538 V, -1.063 V
-     - +1.559 V, -1.214 V
+     - +1.357 V, -0.943 V
+     - +0.528 V, -0.519 V
    * - Largest amplitude within 1 dB (fs20_limit_ua)
-     - 48.44 uA
-     - 81.25 uA
+     - 76.56 uA
+     - 200 uA, bracket open
 
-The full_scale_20mhz row is missed at both locked corners, while the 25 uA tone follows the small-signal response within 0.08 dB at both. The small-signal response is therefore right, and the filter runs out of range between 25 uA and 100 uA at 20 MHz. At slow the LP output is compressed 3.1 dB, and at fast it is 7.0 dB too large, with the two halves of the window 0.63 uA apart. Both brackets closed (fs20_limit_open is 0 in both runs), and the largest amplitude found within 1 dB is 48.4 uA peak at slow and 81.25 uA peak at fast.
-
-The C1 figures point to the cause. C1 is the node where U1's Z+ output charges the first integrating capacitor, and U1's (REF, Y2) pair takes C1 about VAG as its whole differential input. At 100 uA it rises 1.54 V (slow) and 1.56 V (fast) above VAG but falls only 1.06 V and 1.21 V below it. VAG sits at 0.4 vdd, 1.199 V in run slow_bcs_cold_low (ss, -40 C, 3.0 V) and 1.436 V in run fast_wcs_hot_high (ff, 85 C, 3.6 V). C1 therefore reaches about 0.14 V above vss at slow and about 0.22 V at fast, which is less than the NMOS cascode, output device and 2 kOhm degeneration of U1's Z+ copy need, so the low half of the C1 swing is clipped against vss. A differential input of 1.5 V also steers U1's (REF, Y2) pair fully, far beyond the linear range that its 320 Ohm legs give. The testbench does not separate these two effects. Note that the largest U1 input is known only at 20 MHz, because the testbench records no other frequency.
+The figures are those of commit 1f3acdb. At fast the 100 uA tone now follows the small-signal response, and no amplitude up to 200 uA leaves 1 dB (fs20_limit_open is 1). At slow the LP output is compressed 2.35 dB at 100 uA, and the two halves of the window are 12.4 uA apart, so the record is no steady tone there. The 25 uA tone follows the small-signal response within 0.03 dB at both corners, and the largest amplitude within 1 dB at slow is 76.6 uA peak. On commit 6ae6eac the same runs gave -3.11 dB at slow and +6.99 dB at fast, with limits of 48.4 uA and 81.25 uA. C1 swings 0.52 V each way about VAG at fast, and at slow it still rises 1.36 V above VAG while it falls 0.94 V below, so the low half is still clipped there. The runs do not separate the effect of U1's input current from that of the rising VAG.
 
 Headroom
 --------
 
-The headroom testbench repeats the THD case (100 uA peak at 2 MHz) at slow, -40 C and 3.0 V, and prints for every X and Z output device and cascode of U1 to U3 the smallest vds - vdsat over a 4 us record. The kit's MOS is a subcircuit around one compiled psp103 device, which is reached as @n.xdut.xcore.xu3.xmxn1.nsg13_hv_nmos[vds] and [vdss]. psp103 reports both in the device's own sense, positive for a saturated PMOS as for an NMOS, so the same difference serves both types. The run uses --schematic, because extracted devices are renumbered. The device list stands at the top of the testbench and must follow any renaming in dvcc, where the X stage has two output units (xmxn1 and xmxn2, xmxp1 and xmxp2, each with its cascode). Z outputs that kaglif_core returns to a rail (zn of U1 and U2, zp2 of U3) are left out, which leaves 72 devices. The figures come from run headroom_slow, and its table stands at the end of the figures.
+Analog ground against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The headroom row is missed, at -0.0156 V. Three of the 72 devices leave saturation during the record, all of them NMOS output devices of U3, which drives the LP output and closes the loop at node A.
+vag_buffer copies vref of the bias block to VAG. vref is 0.23 vdd from an rppd divider (five 52 kOhm units above vref, 78 kOhm below) plus 10 uA copied from the beta-multiplier core into the 60 kOhm that the divider presents at vref. The constant-gm core current rises with temperature, from 17.1 uA at -40 C to 23.2 uA at 85 C at tt (bias_core_ua of the startup testbench), while rppd moves by about 2 % over the range. VAG therefore rises by 0.17 to 0.19 V from -40 to 85 C at every corner and supply, and still follows vdd. The 0.23 vdd share and the 10 uA term are sized so that VAG stays near its former 1.2 V at -40 C and 3.0 V, where the NMOS half is already short, and gains the most at 85 C, where it runs short at the negative peak of X3. Before, vref was 0.4 vdd from five equal units at every temperature (1.198 V at 3.0 V and 1.436 V at 3.6 V).
+
+The headroom runs print VAG (vag_v, the mean over the record) at each point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - -40 C, 3.0 V
+     - 85 C, 3.0 V
+     - -40 C, 3.6 V
+     - 85 C, 3.6 V
+   * - tt
+     - 1.199 V
+     - 1.379 V
+     - 1.337 V
+     - 1.516 V
+   * - slow
+     - 1.184 V
+     - 1.357 V
+     - 1.322 V
+     - 1.494 V
+   * - fast
+     - 1.216 V
+     - 1.404 V
+     - 1.354 V
+     - 1.542 V
+
+Note that the startup testbench still checks VAG at its operating point against 0.4 vdd within 5 %, a window that the rising VAG leaves at 85 C and at 3.6 V. Where it does, the testbench prints 999 us for settle_us although both supply ramps settle (see Start-up, stability and noise).
+
+Testbench
+~~~~~~~~~
+
+The headroom testbench repeats the THD case (100 uA peak at 2 MHz) and prints, for every X and Z output device and cascode of U1 to U3 and for the input devices and tails of both input pairs, the smallest vds - vdsat over a 4 us record. It also reads U3's NMOS X and Z units with their cascodes at the sample where X3 is lowest against VAG, and U3's input devices with their tails at the sample where C2 is highest, and prints the smallest of each group (margin_nmos_x3_low_v and margin_pairs_c2_high_v) with the two levels (x3_low_v and c2_high_v, both about VAG). The kit's MOS is a subcircuit around one compiled psp103 device, which is reached as @n.xdut.xcore.xu3.xmxn1.nsg13_hv_nmos[vds] and [vdss]. psp103 reports both in the device's own sense, positive for a saturated PMOS as for an NMOS, so the same difference serves both types. The runs use --schematic, because extracted devices are renumbered. The device lists stand at the top of the testbench and must follow any renaming in dvcc, where the X stage has two output units (xmxn1 and xmxn2, xmxp1 and xmxp2, each with its cascode). Z outputs that kaglif_core returns to a rail (zn of U1 and U2, zp2 of U3) are left out, which leaves 90 devices. A group or device list that is found empty prints -99 V, so its row fails.
+
+The table in doc/crossings_headroom.rst is generated by tools/crossings.tcl from runs headroom_tt_cold_low to headroom_fast. For each run it gives VAG, X3 low and C2 high, each half at its peak, and the device with the smallest margin of each half over the whole record, which can be another conveyor's. The NMOS half there is every xmxn, xmxnc, xmz n and xmz nc device, and the input pairs are xmt1, xmt2, xmy1, xmxs, xmref and xmy2.
+
+Results
+~~~~~~~
+
+U3's NMOS X and Z units keep their margin at X3's negative peak at every 3.6 V point and at fast, 85 C, 3.0 V, where they had -0.164 V before. Both halves still run short at 85 C and 3.0 V at tt and slow, because VAG cannot serve both there, and the input-pair tail xmt1 of U3 now runs short at the positive peak of C2 at all three hot 3.0 V points. The two margins at slow, 85 C, 3.0 V add up to about the same shortfall as with vref at 0.4 vdd (-0.14 V against -0.13 V), and the rising VAG moves it from the NMOS half to the pair tail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - U3 NMOS at X3 low, before
+     - U3 NMOS at X3 low, after
+     - U3 pairs at C2 high, before
+     - U3 pairs at C2 high, after
+   * - tt, 85 C, 3.0 V
+     - -0.165 V
+     - -0.008 V
+     - +0.118 V
+     - -0.049 V
+   * - slow, 85 C, 3.0 V
+     - -0.170 V
+     - -0.037 V
+     - +0.042 V
+     - -0.099 V
+   * - fast, 85 C, 3.0 V
+     - -0.164 V
+     - +0.018 V
+     - +0.188 V
+     - -0.007 V
+   * - slow, -40 C, 3.0 V
+     - -0.022 V
+     - -0.022 V
+     - +0.114 V
+     - +0.128 V
+
+The before figures come from the same testbench (commit 1f3acdb) run on the circuit of commit 985301f at the twelve points with `signoff sim crossings/kaglif.toml headroom --corner tt,slow,fast --at temp=-40,85 --at vdd=3.0,3.6 --schematic -j 2`. The pair tail keeps at least 0.128 V at every cold point and at least 0.355 V at every 3.6 V point. THD improves at these points all the same, so a pair tail at -0.1 V costs less than the NMOS units at X3. Its current is common to both sides of the pair.
+
+Over the whole record, U2's Z+ cascode into C2 (xu2 xmz1nc, at the negative peak of C2) is the NMOS X or Z device with the least margin at every hot point, -0.089 V at slow, 85 C, 3.0 V. At -40 C the NMOS half is short only at slow (xu3 xmxn1, -0.022 V at 3.0 V and -0.015 V at 3.6 V), as before.
+
+The headroom row over every device is missed at every hot point and at the slow and fast cold points, led by the diode-side cascodes of U3's Z- mirrors (xmqpdc, down to -0.366 V at fast, 85 C, 3.0 V, and xmqndc, down to -0.265 V there). They sit on the output cascode biases vcp and vcn of dvcc, which are set for the X and Z units' peak, so VAG does not move them. They were at -0.242 V (xmqpdc) at slow, 85 C, 3.0 V before as well, and the third harmonic that leads THD at 85 C did not follow VAG either. At slow, -40 C, 3.0 V the least margin is xu3 xmxn1 (-0.022 V).
+
+
+THD before and after
+~~~~~~~~~~~~~~~~~~~~
+
+The THD row was run on the schematic at all twelve points with `signoff sim signoff/kaglif.toml thd --corner tt,slow,fast --schematic -j 2`, once on commit 985301f (vref = 0.4 vdd) and once on commit 7f3e40f (vref rising with temperature, the same circuit as this record).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - thd_dbc before
+     - thd_dbc after
+     - thd_h2_dbc after
+     - thd_h3_dbc after
+   * - tt, -40 C, 3.0 V
+     - -49.83
+     - -49.83
+     - -54.12
+     - -54.72
+   * - tt, -40 C, 3.6 V
+     - -49.63
+     - -49.53
+     - -53.00
+     - -54.22
+   * - tt, 85 C, 3.0 V
+     - -45.57, missed
+     - -46.97
+     - -54.08
+     - -49.45
+   * - tt, 85 C, 3.6 V
+     - -47.09
+     - -47.15
+     - -53.78
+     - -49.55
+   * - slow, -40 C, 3.0 V
+     - -47.97
+     - -47.89
+     - -52.02
+     - -53.94
+   * - slow, -40 C, 3.6 V
+     - -47.44
+     - -47.27
+     - -50.44
+     - -52.56
+   * - slow, 85 C, 3.0 V
+     - -44.12, missed
+     - -46.48
+     - -53.16
+     - -49.71
+   * - slow, 85 C, 3.6 V
+     - -46.51
+     - -46.60
+     - -52.56
+     - -49.61
+   * - fast, -40 C, 3.0 V
+     - -51.49
+     - -51.52
+     - -55.55
+     - -55.63
+   * - fast, -40 C, 3.6 V
+     - -51.55
+     - -51.47
+     - -54.84
+     - -55.73
+   * - fast, 85 C, 3.0 V
+     - -46.49
+     - -47.81
+     - -53.47
+     - -50.11
+   * - fast, 85 C, 3.6 V
+     - -48.01
+     - -48.10
+     - -53.73
+     - -50.31
+
+The row (at most -46 dBc) is now met at all twelve points on the schematic, with 0.48 dB to spare at slow, 85 C, 3.0 V, and the -50 dBc design target is reached only at fast and cold. The rising VAG lowers the second harmonic at 85 C and 3.0 V by 4.9 dB at slow (to -53.2 dBc), and leaves every cold point and every 3.6 V point within 0.2 dB. The third harmonic near -49.5 dBc at 85 C is the same at 3.0 V and 3.6 V, where VAG differs by 0.14 V and U3's NMOS half keeps 0.05 V at 3.6 V, so it is not set by the NMOS half at X3. The extracted cells gave about 1 dB less than the schematic at slow, 85 C, 3.0 V before this change (-43.1 dBc in the pending list), which this margin does not cover.
+
+Start-up, stability and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup and stability testbenches were run on the schematic at the same twelve points with `signoff sim signoff/kaglif.toml startup stability --corner tt,slow,fast --schematic -j 2`, and noise at the four fast points with `signoff sim signoff/kaglif.toml noise --corner fast --schematic -j 2`, each on commits 985301f and 7f3e40f.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Device
-     - Margin (V)
-     - Role
-   * - xu3 xmxn1, xmxn2
-     - -0.0156
-     - X stage, NMOS units
-   * - xu3 xmz1n
-     - -0.0037
-     - Z+ copy into LP, NMOS
-   * - xu3 xmz3n
-     - +0.0045
-     - Z- replica, NMOS
-   * - xu2 xmz1nc
-     - +0.0341
-     - Z+ cascode into C2, NMOS
-   * - xu3 xmxp1, xmxp2
-     - +0.0426
-     - X stage, PMOS units
-   * - xu3 xmz1p, xmz3p
-     - +0.0464, +0.0471
-     - Z+ copy and Z- replica, PMOS
+   * - Figure, range over the points
+     - Before (985301f)
+     - After (7f3e40f)
+   * - pm_vag_deg
+     - 74.84 to 77.12
+     - 74.83 to 77.11
+   * - pm_x1_deg
+     - 52.89 to 65.69, missed at 4 fast points
+     - 52.81 to 66.15, missed at 3 fast points
+   * - pm_x3_deg
+     - 56.72 to 62.44
+     - 56.95 to 62.43
+   * - settle_1u_us (1 us supply ramp)
+     - 0.45 to 1.05
+     - 0.55 to 1.27
+   * - settle_100u_us (100 us supply ramp)
+     - 0 at every point
+     - 0 at every point
+   * - settle_us (startup row)
+     - 0.45 to 1.05
+     - 999 at 8 points (VAG window), 0.88 to 1.24 at the other 4
+   * - inoise_na at fast
+     - 46.47 to 59.07
+     - 46.48 to 59.10
 
-The bottom NMOS devices of U3's X stage and its Z copies run out of headroom, not their cascodes. U3's X cascodes keep 0.076 V. The smallest cascode margin is U2's Z+ cascode into C2 (xmz1nc, 0.034 V), and the diode-side cascodes of the Z- mirrors keep 0.069 V (U3 xmqpdc) and more. U1 keeps at least 0.139 V and U2 at least 0.034 V on every device.
+The analog-ground loop keeps its margin within 0.03 deg. The HP loop misses at fast with either vref, so that miss is the conveyor's and not this change's. Start-up takes up to 0.22 us longer, because part of vref now waits for the core current. The bias block's share of the noise ranking rises from 3.4 to 4.1 nA at fast, 85 C, 3.6 V, and the circuit total by 0.03 nA.
 
 Not run
 -------
 
 The crossings cover the block benches, THD, the 20 MHz tone and the headroom record only. These were not run:
 
-* the block testbenches at the locked corners themselves, which belong to sign-off (signoff/kaglif.toml)
-* noise, tones, power, offset, bias_step and overload at any crossing
+* the block testbenches at the locked corners themselves, which belong to sign-off (signoff/kaglif.toml), apart from the THD, startup, stability and noise runs named above
+* noise at any crossing and at the tt and slow points, and tones, power, offset, bias_step and overload anywhere with the rising VAG
 * the extracted layout and mismatch samples, because every run is on the schematic at nominal matching
-* the 20 MHz tone at the crossings, and the headroom record anywhere other than slow, -40 C, 3.0 V, including the three points where THD is missed
+* the 20 MHz tone at the crossings, and the headroom record at the crossings of devices and passives (slow_bcs, fast_wcs), including the two points where THD is missed
 * C1 and the U1 input against frequency, which the full_scale testbench records at 20 MHz only
 
 Figures
 -------
 
 .. include:: crossings_table.rst
+
+Headroom figures
+----------------
+
+.. include:: crossings_headroom.rst
