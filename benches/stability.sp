@@ -18,23 +18,23 @@ vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
 xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
 
 * wire loads of wires.sp
-cw_a iin 0 54f
-cw_c1 c1 0 22f
-cw_c2 c2 0 26f
-cw_x1 x1 0 34f
-cw_x2 x2 0 16f
-cw_x3 x3 0 43f
-cw_hp ihp 0 23f
-cw_bp ibp 0 37f
-cw_lp ilp 0 49f
-cw_vag vag 0 125f
-cw_ib1 ib1 0 23f
+cw_a iin 0 90f
+cw_c1 c1 0 39f
+cw_c2 c2 0 36f
+cw_x1 x1 0 31f
+cw_x2 x2 0 24f
+cw_x3 x3 0 48f
+cw_hp ihp 0 27f
+cw_bp ibp 0 58f
+cw_lp ilp 0 86f
+cw_vag vag 0 150f
+cw_ib1 ib1 0 10f
 cw_ib2 ib2 0 33f
-cw_ib3 ib3 0 45f
+cw_ib3 ib3 0 43f
 cw_ib4 ib4 0 30f
-cw_it1 it1 0 23f
+cw_it1 it1 0 11f
 cw_it2 it2 0 33f
-cw_it3 it3 0 45f
+cw_it3 it3 0 62f
 cw_vref vref 0 20f
 
 .control

@@ -17,14 +17,17 @@ set worst = 0
 set working = 1
 
 * final values come from an operating point at full supply, checked against the design window
-save v(vdd) v(vag) v(xdut.xbias.s2)
+save v(vdd) v(vag) v(xdut.vref) v(xdut.xbias.s2)
 op
 * the bias core current shows as the drop across its 5.85 kohm source resistor
 let core_ua = v(xdut.xbias.s2)/5850*1e6
-let vag_error = abs(v(vag)/(0.4*v(vdd)) - 1)
+* vref rises with temperature, so vag is held to vref and vref to its range of vdd shares
+let vag_error = abs(v(vag)/v(xdut.vref) - 1)
+let vref_share = v(xdut.vref)/v(vdd)
 echo "bias_core_ua = $&core_ua"
 echo "vag_op_v = $&v(vag)"
-if (core_ua lt 10) | (core_ua gt 40) | (vag_error gt 0.05)
+echo "vref_share = $&vref_share"
+if (core_ua lt 10) | (core_ua gt 40) | (vag_error gt 0.05) | (vref_share lt 0.35) | (vref_share gt 0.5)
   set working = 0
 end
 set bias_final = "$&v(xdut.xbias.s2)"

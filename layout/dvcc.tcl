@@ -140,8 +140,8 @@ row {
         mfp 4 0.5 gn vfp gp
         mkn 2 0.5 vss vcf gn
     }
-    resistor 1 12 {gn gn_comp 2}
-    resistor 1 12 {gp gp_comp 2}
+    resistor 1 9 {gn gn_comp 2}
+    resistor 1 9 {gp gp_comp 2}
     resistor 4 15.9 {sp_deg vss 2}
     resistor 2 15.9 {sq_deg vss 2}
     resistor 2 15.9 {sm_deg vss 2}
@@ -157,8 +157,8 @@ row {
     {fold_n 0.3 0.8} {fold_p 0.3 0.8} {mirror 0.3 0.8} {gn 0.3 0.8} {gp 0.3 0.8}
 } {} {
     link [concat $bias ib it]
-    capacitor 11 1 gn_comp vss
-    capacitor 11 1 vdd gp_comp
+    capacitor 15 1 gn_comp vss
+    capacitor 15 1 vdd gp_comp
     set x [expr {max($x, 73.0)}]
     capacitor 14 1 tp_deg vdd
     capacitor 14 1 tn_deg vdd

@@ -2,9 +2,9 @@ begin khn_rc
 set terminals {a c1 c2 x1 x2 x3 vag vss}
 
 # integrating capacitors, in units of one size
-set unit 17.5
+set unit 15.1
 set c1_units 2
-set c2_units 8
+set c2_units 11
 
 # c1 and c2 share one common-centroid array, two columns wide while it stays short. An
 # odd total takes three columns and an odd number of rows, because c2 then needs the

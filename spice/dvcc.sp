@@ -19,9 +19,6 @@ xrcp vcpf vcp vss rppd w=1u l=192u b=0 $ output cascodes below the mirror cascod
 xmb6 vcpf vcpf top_level vdd sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of the mirror cascodes at their current density
 xrcpf vdd top_level vss rppd w=1u l=153u b=0 $ the mirror cascode sources settle near this drop
 
-xcvcn vcn vss cap_cmim w=20u l=20u $ holds the output cascodes' gates against the drain swing at x and z
-xcvcp vdd vcp cap_cmim w=20u l=20u
-
 * input stage bias from it (20 uA in), a port of its own so that u1 alone can take more
 * current for its input range while the three conveyors share one layout
 xmb9 it it b9_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -81,10 +78,10 @@ xmkn vss vcf gn vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmkp vdd vcpf gp vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * compensation
-xcgn gn_comp vss cap_cmim w=13u l=13u $ dominant pole, tracks rppd and cmim like the filter, sized for u1 at twice the input-stage current
-xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ zero near 100 mhz, for margin at the x-loop crossing
-xcgp vdd gp_comp cap_cmim w=13u l=13u
-xrgp gp gp_comp vss rppd w=1u l=24u b=0
+xcgn gn_comp vss cap_cmim w=15u l=15u $ dominant pole, tracks rppd and cmim like the filter, sized for u1 at twice the input-stage current
+xrgn gn gn_comp vss rppd w=1u l=18u b=0 $ zero near 100 mhz, for margin at the x-loop crossing
+xcgp vdd gp_comp cap_cmim w=15u l=15u
+xrgp gp gp_comp vss rppd w=1u l=18u b=0
 
 * x stage, two output units, so each z copy carries half the x current
 xmxp1 xp1_s gp xp1_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA quiescent
