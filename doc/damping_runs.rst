@@ -1,14 +1,14 @@
 Damping and overload runs
 =========================
 
-The damping term of the KHN loop, s/(C1 R2) in the denominator, is carried by U1: its Y2 input senses C1, and the Z+ copy of its X current returns the result to C1. With the drawn values (R1 4.1 kOhm, R2 to R4 2.05 kOhm behind half copies, C1 0.94 pF, C2 3.76 pF) the passive Q is sqrt(C1/C2) = 0.5. The extracted filter reaches Q of 0.86 to 1.0 over the 12 points of overload_recovery, so the conveyors and the node parasitics cancel a share f = 1 - 0.5/Q of the passive damping. This note gives the runs on the extracted dvcc and khn_rc that test the proposed mechanism of the overload limit cycle (design review R17) and the budget of that share (R16). Q is taken from the BP response as f0 over the -3 dB bandwidth, with f0 the geometric mean of the BP edges.
+The damping term of the KHN loop, s/(C1 R2) in the denominator, is carried by U1, whose Y2 input senses C1 and whose Z+ copy of the X current returns the result to C1. With the drawn values (R1 4.1 kOhm, R2 to R4 2.05 kOhm behind half copies, C1 0.94 pF, C2 3.76 pF) the passive Q is sqrt(C1/C2) = 0.5. The extracted filter reaches Q of 0.86 to 1.0 over the 12 points of overload_recovery, so the conveyors and the node parasitics cancel a share f = 1 - 0.5/Q of the passive damping. This note gives the runs on the extracted dvcc and khn_rc that test the proposed mechanism of the overload limit cycle (design review R17) and the budget of that share (R16). Q is taken from the BP response as f0 over the -3 dB bandwidth, with f0 the geometric mean of the BP edges.
 
 Testbenches
 -----------
 
 benches/overload.sp takes its pulse amplitude from the parameter `pulse` (1 mA unless `--at pulse=...` sets it) and prints three figures. ripple_mv is the swing of C2 from 3 to 4 us, as before. c1_peak_mv is the largest excursion of V(C1) - V(VAG) from 0.2 to 0.5 us, over the pulse and its first ring. c1_swing_mv is the peak-to-peak swing of C1 from 3 to 4 us, which is the amplitude of a limit cycle. The deck also writes V(C1) - V(VAG) to overload_c1.dat.
 
-benches/u1_range.sp is the `u1_range` testbench of crossings/kaglif.toml. One dvcc is wired as U1: Y1 and REF at VAG (0.4 vdd from a bench source), Y2 swept from VAG - 0.9 V to VAG + 0.9 V in 2 mV steps, X and XS joined into 2.05 kOhm to VAG, both Z+ outputs into 1 kOhm to 1.2 V and Z- to vss, with the bias block of spice/bias.sp. It prints:
+benches/u1_range.sp is the `u1_range` testbench of crossings/kaglif.toml. One dvcc is wired as U1, with Y1 and REF at VAG (0.4 vdd from a bench source), Y2 swept from VAG - 0.9 V to VAG + 0.9 V in 2 mV steps, X and XS joined into 2.05 kOhm to VAG, both Z+ outputs into 1 kOhm to 1.2 V and Z- to vss, with the bias block of spice/bias.sp. It prints:
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ benches/u1_range.sp is the `u1_range` testbench of crossings/kaglif.toml. One dv
    * - u1_hysteresis_mv, u1_hysteresis_at_v
      - largest difference between the rising and the falling sweep, and the Y2 - VAG where it occurs
 
-The crossings configuration simulates the schematic. The extracted figures below come from the same deck run by hand (`ngspice -b run.sp`) in a folder holding the cells.spice of a `signoff sim signoff/kaglif.toml` run, which carries the extracted dvcc, with the kit's corner sections written as signoff writes them (tt: mos_tt, res_typ, cap_typ).
+The crossings configuration simulates the schematic. The extracted figures below come from the same deck run by hand (`ngspice -b run.sp`) in a folder holding the cells.spice of a `signoff sim signoff/kaglif.toml` run, which carries the extracted dvcc, with the kit's corner sections written as signoff writes them (mos_tt, res_typ and cap_typ at tt).
 
 Overload threshold
 ------------------
@@ -84,7 +84,7 @@ Overload threshold
 
 At fast, -40 C, 3.6 V the smallest pulse that leaves the cycle is 225 uA, and 200 uA settles. At fast, 85 C, 3.6 V, the point with the most peaking, no pulse up to 2 mA leaves a cycle, although C1 reaches 1.55 to 1.80 V from VAG. The runs were `signoff sim signoff/kaglif.toml overload --corner fast --at temp=-40 --at vdd=3.6 --at pulse=200u,250u,300u` and `--at pulse=225u`, `--corner fast --at temp=85 --at vdd=3.6 --at pulse=200u,300u,400u,600u,1m,2m`, and for 400 uA to 1 mA at -40 C `--at pulse=200u,300u,400u,600u,1m` with the deck before c1_peak_mv took its present window, so only ripple_mv is quoted from that run.
 
-The cycle swings C1 by 2689 mV peak to peak (c1_swing_mv) at every failing pulse. Waveforms of U1 to U3 at 200 and 250 uA (the run folders of the first command, rerun by hand for 1.2 us with the nodes of the three conveyors saved) show how it starts. During a 250 uA pulse the LP integrator must hold C2 at 250 uA times 4.1 kOhm = 1.03 V above VAG, but X3 stops at +0.90 V, so C2 winds up to +1.83 V (3.27 V, 0.33 V under the supply) while U3 stays saturated. When the pulse ends, C2 has to come back from that level, and C1 falls to -1.21 V and then swings straight to the rails. At 200 uA X3 follows C2 (+0.76 V at the end of the pulse), C1 falls to -0.74 V and the ring decays within 100 ns. The threshold, between 200 and 225 uA, is the pulse at which X3 reaches +0.90 V (0.90 V / 4.1 kOhm = 220 uA). During the cycle gn and gp of U1 and of U3 move by 1 to 2 V, so both conveyors leave their linear region on every half period.
+The cycle swings C1 by 2689 mV peak to peak (c1_swing_mv) at every failing pulse. Waveforms of U1 to U3 at 200 and 250 uA (the run folders of the first command, rerun by hand for 1.2 us with the nodes of the three conveyors saved) show how it starts. During a 250 uA pulse the LP integrator must hold C2 at 250 uA times 4.1 kOhm = 1.03 V above VAG, but X3 stops at +0.90 V, so C2 winds up to +1.83 V (3.27 V, 0.33 V under the supply) while U3 stays saturated. When the pulse ends, C2 has to come back from that level, and C1 falls to -1.21 V and then swings straight to the rails. At 200 uA X3 follows C2 (+0.76 V at the end of the pulse), C1 falls to -0.74 V and the ring decays within 100 ns. At this point the threshold, between 200 and 225 uA, is the pulse at which X3 reaches +0.90 V (0.90 V / 4.1 kOhm = 220 uA). During the cycle gn and gp of U1 and of U3 move by 1 to 2 V, so both conveyors leave their linear region on every half period.
 
 U1 input range
 --------------
@@ -184,12 +184,12 @@ U1 input range
      - +0.501, -0.608 V
      - compresses
 
-The pairs' range is about 0.39 to 0.48 V at -40 C and 0.54 to 0.70 V at 85 C on the extracted cell. At -40 C and 3.6 V, X leaves the line on the + side of Y2 by a step to the level of the X stage's clamps (-0.61 to -0.69 V), which is the overshoot. Elsewhere X compresses. No sweep shows hysteresis (u1_hysteresis_mv at most 0.04 mV). The extracted cell is taken from the cells.spice of the overload run at fast, -40 C, 3.6 V (the extracted cells are the same at every corner). The schematic, run by `signoff sim crossings/kaglif.toml u1_range --corner slow,fast --at temp=-40,85 --at vdd=3.0,3.6`, is close to it: -0.402 to +0.372 V with X at -0.757 V for +0.5 V at fast, -40 C, 3.6 V, and -0.544 to +0.758 V at fast, 85 C, 3.6 V. The schematic overshoots a little more, and also at fast, -40 C, 3.0 V (ratio 1.08 against 0.94 extracted).
+The pairs' range is about 0.39 to 0.48 V at -40 C and 0.54 to 0.70 V at 85 C on the extracted cell. At -40 C and 3.6 V, X leaves the line on the + side of Y2 by a step to the level of the X stage's clamps (-0.61 to -0.69 V), which is the overshoot. Elsewhere X compresses. No sweep shows hysteresis (u1_hysteresis_mv at most 0.04 mV). The extracted cell is taken from the cells.spice of the overload run at fast, -40 C, 3.6 V (the extracted cells are the same at every corner). The schematic, run by `signoff sim crossings/kaglif.toml u1_range --corner slow,fast --at temp=-40,85 --at vdd=3.0,3.6`, is close to it, with -0.402 to +0.372 V and X at -0.757 V for +0.5 V at fast, -40 C, 3.6 V, and -0.544 to +0.758 V at fast, 85 C, 3.6 V. The schematic overshoots a little more, and also at fast, -40 C, 3.0 V (ratio 1.08 against 0.94 extracted).
 
 U1 widened at constant transconductance
 ---------------------------------------
 
-In copies of run folders at fast, -40 C, 3.6 V (ac, stability and overload of signoff/kaglif.toml, and the extracted u1_range folder), U1 was given its own copy of the extracted dvcc, edited as listed, and each deck was rerun by hand. The tail devices and the folding sinks were widened for k times the tail current, the sinks keeping 60 uA for the cascodes, with their degeneration widened in step. The four input legs were lengthened so that the transconductance of one pair stays 244 uS per side at that point, which a separate deck of one pair with an ideal tail source gave (within 0.5 %). The last variant keeps the current, triples the input devices and lengthens the legs to the same transconductance.
+In copies of run folders at fast, -40 C, 3.6 V (ac and stability from `signoff sim signoff/kaglif.toml ac stability --corner fast --at temp=-40 --at vdd=3.6`, overload from the 300 uA run of the pulse sweep with the pulse set in run.sp, and the extracted u1_range folder), U1 was given its own copy of the extracted dvcc, edited as listed, and each deck was rerun by hand. The tail devices and the folding sinks were widened for k times the tail current, the sinks keeping 60 uA for the cascodes, with their degeneration widened in step. The four input legs were lengthened so that the transconductance of one pair stays 244 uS per side at that point, which a separate deck of one pair with an ideal tail source gave (within 0.5 %). One variant keeps the current, triples the input devices and lengthens the legs to the same transconductance.
 
 .. list-table:: U1 variants at fast, -40 C, 3.6 V, extracted cells
    :header-rows: 1
@@ -254,8 +254,54 @@ In copies of run folders at fast, -40 C, 3.6 V (ac, stability and overload of si
      - 169.4
      - 44.6
      - settles (300, 600 uA, 1 mA)
+   * - as drawn, U2 at k = 1.5
+     - 120, 180 uA
+     - 9.58 um
+     - -0.408 to +0.380 V
+     - 0.869
+     - 0.946
+     - 22.89
+     - not run
+     - not run
+     - settles (300 uA, 1 mA)
+   * - as drawn, U3 at k = 1.5
+     - 120, 180 uA
+     - 9.58 um
+     - -0.408 to +0.380 V
+     - 0.853
+     - 0.945
+     - 22.88
+     - not run
+     - not run
+     - cycle (300 uA, 1 mA, 1968 mV)
 
-The widening leaves the small-signal filter in place (Q from 0.950 to 0.944, the corner within 0.03 MHz, ugf_x1 within 2.5 MHz). Every pulse settles in every variant, with C1 reaching 1.35 to 1.89 V from VAG. The failing pulse does not scale with the range: a range 1.17 times wider (k = 1.2) moves it from 225 uA to beyond 1 mA, and the variant with three times wider inputs, whose range is 4 % narrower and whose Q is higher, settles too.
+The widening leaves the small-signal filter in place (Q from 0.950 to 0.944, the corner within 0.05 MHz, ugf_x1 within 2.5 MHz). Every pulse settles in every variant of U1, with C1 reaching 1.35 to 1.89 V from VAG. The failing pulse does not scale with the range: a range 1.17 times wider (k = 1.2) moves it from 225 uA to beyond 1 mA, and the variant with three times wider inputs, whose range is 4 % narrower and whose Q is higher, settles too. The last two rows apply the k = 1.5 edit to U2 or to U3 alone, with U1 as drawn. U2, which reads C1 like U1 but carries no damping term, removes the cycle as well, while U3, which reads C2, does not.
+
+The same k = 1.5 edit was applied to U1, and separately to U2, in copies of the 1 mA run folders of the 12-point overload run (below) at the other three failing points, with the legs of the fast, -40 C match (18.0 um). Every run settles:
+
+.. list-table:: k = 1.5 at the failing points, 1 mA pulse, ripple_mv
+   :header-rows: 1
+
+   * - point
+     - as drawn
+     - U1 at k = 1.5
+     - U2 at k = 1.5
+   * - tt, -40 C, 3.6 V
+     - 1933
+     - 0.0000001
+     - 0.0000002
+   * - slow, -40 C, 3.0 V
+     - 1702
+     - 0.0000004
+     - 0.0000001
+   * - slow, -40 C, 3.6 V
+     - 1890
+     - 0.0000001
+     - 0.00004
+   * - fast, -40 C, 3.6 V
+     - 1993
+     - 0.0000001
+     - 0.0000001
 
 Describing-function test
 ------------------------
@@ -527,21 +573,22 @@ A lag tau in the main loop (U2, U3 or node A) turns the denominator into s^2 + (
 
 The node-A capacitance is the DAC's 0.3 pF, 54 fF of wiring, U1's Y1 (54 fF) and U3's Z- output (99 fF). The C1 node carries U1's Y2 (59 fF), U1's Y2 pair (27 fF), U1's Z+ output (31 fF), U2's Y1 (54 fF) and 22 fF of wiring, which raise the passive Q itself. By conveyor the shares are +0.005, +0.003 and +0.008 for U1, +0.067, +0.067 and +0.065 for U2, and +0.169, +0.158 and +0.194 for U3 (all of its terms at once). The voltage-tracking and current-copy lags of the Y and Z+ paths fit within 20 ps (some as small leads, which the model holds at zero) and cancel nothing measurable. The excess phase sits in the X ports of U2 and U3, in U3's Z- mirror and at node A, while U1, which carries the damping term, adds almost none.
 
-The ac testbench gives @TT_AC@ at tt, 0.443 dB of peaking and Q 0.862 (f 0.420) at slow, and 1.256 dB and Q 0.997 (f 0.499) at fast (`signoff sim signoff/kaglif.toml ac --corner tt,slow,fast`, and the 12-point run above), which agree with the transistor filter of the model deck within 0.01 in f. The stability testbench at the same corners gives @TT_STAB@.
+The ac testbench gives 0.723 dB of peaking and Q 0.913 (f 0.452) at tt, 0.443 dB and Q 0.862 (f 0.420) at slow, and 1.256 dB and Q 0.997 (f 0.499) at fast (`signoff sim signoff/kaglif.toml ac stability --corner tt --at temp=27 --at vdd=3.3`, and the 12-point ac run above for slow and fast), which agrees with the transistor filter of the model deck within 0.002 in f. The X-port term is the X loop's finite bandwidth. The stability testbench gives ugf_x2 and ugf_x3 of 118 and 119 MHz at tt, 111 and 112 MHz at slow and 122 and 124 MHz at fast (with `signoff sim signoff/kaglif.toml stability --corner slow --at temp=-40 --at vdd=3.0` and `--corner fast --at temp=85 --at vdd=3.6`), and 1/(2 pi ugf) of 1.33, 1.43 and 1.29 ns is within 15 % of the fitted L_X/R. Each X port of U2 and U3 therefore cancels about Qp f0/ugf of the damping (0.065 at tt), and the Z- mirror and the node-A pole together cancel 0.21 to 0.25.
 
 
 Result
 ------
 
-The proposed mechanism, in which U1's input pairs saturate on the C1 swing and the damping's describing gain (4/pi)(a/A) falls below the cancelled share f, is refuted on the extracted netlist, for three reasons:
+The proposed mechanism, in which U1's input pairs saturate on the C1 swing and the damping's describing gain (4/pi)(a/A) falls below the cancelled share f, is refuted on the extracted netlist, for four reasons:
 
 - The failing pulse does not scale with U1's range. A range 1.17 times wider at the same small-signal filter moves the failing pulse at fast, -40 C, 3.6 V from 225 uA to beyond 1 mA, and U1 with three times wider inputs settles at every pulse with a range 4 % narrower and a higher Q.
+- Widening U2 in the same way, which leaves U1 and the damping term as drawn, removes the cycle too.
 - At fast, 85 C, 3.6 V the pulse drives C1 to 1.55 to 1.80 V from VAG, past the predicted onset of 1.56 V, at the point with the largest f (0.499), and the filter settles up to 2 mA.
 - Against f, the describing gain predicts eight cycles at the twelve points, and four of those settle.
 
-What the runs show instead is a trigger and a sustained state. The trigger is the windup of C2 at the LP integrator: once the pulse asks for more LP current than U3 can return (X3 stops at +0.90 V, about 220 uA at fast, -40 C, 3.6 V), C2 runs towards the supply while the pulse lasts, and its return drives C1 below VAG by more than 1.2 V. The cycle then holds with U1 and U3 alternately saturated. Whether it holds depends on U1's input stage, because every change to it that was tried removes the cycle, and on the compensation capacitor (doc/failures.rst), but not on the range of U1's pairs. The part of U1 that decides it was not isolated.
+What the runs show instead is a trigger and a sustained state. The trigger is the windup of C2 at the LP integrator. Once the pulse asks for more LP current than U3 can return, C2 runs towards the supply while the pulse lasts, and its return drives C1 below VAG by more than 1.2 V. One extracted conveyor wired as U3 (the u1_range deck with Y1 swept instead of Y2, run by hand at five points) follows Y1 up to +0.80 V at slow, -40 C, 3.0 V, +0.89 V at tt, -40 C, 3.0 V, +0.99 V at fast, -40 C, 3.0 V, +1.01 V at fast, -40 C, 3.6 V and +1.19 V at fast, 85 C, 3.6 V. The windup therefore starts between 195 and 290 uA, and every 1 mA pulse winds C2 up, at the points that settle as well. The cycle then holds with U1 and U3 alternately saturated. Whether it holds depends on the two conveyors that read C1, since widening U1 or U2 removes it and widening U3 does not, and on the conveyors' compensation capacitor (doc/failures.rst), but not on the range of U1's pairs. The part of U1 and U2 that decides it was not isolated.
 
-The temperature and supply pattern is recorded without a cause. At -40 C the range is 0.39 to 0.48 V against 0.54 to 0.70 V at 85 C, at -40 C and 3.6 V X steps to the clamp level past the range instead of compressing, and the cycle swings C1 by 2.7 V peak to peak at 3.6 V against 2.2 V at 3.0 V. Since the range itself is not causal, these runs do not say why the cycle needs the cold. Widening U1 by current (k = 1.5 gives -0.58 to +0.71 V at -40 C) still gives the 0.5 V range asked of U1 and removed the cycle at the one point where it was run, at a cost of 2.6 degrees of pm_x1.
+The temperature and supply pattern is recorded without a cause. At -40 C the range is 0.39 to 0.48 V against 0.54 to 0.70 V at 85 C, at -40 C and 3.6 V X steps to the clamp level past the range instead of compressing, and the cycle swings C1 by 2.7 V peak to peak at 3.6 V against 2.2 V at 3.0 V. Since the range itself is not causal, these runs do not say why the cycle needs the cold. Widening U1 by current (k = 1.5 gives -0.58 to +0.71 V at -40 C) meets the 0.5 V range asked of U1 and settles the 1 mA pulse at all four failing points, at a cost of 2.6 degrees of pm_x1 at fast, -40 C, 3.6 V, but the runs do not show that it does so through the range, because the same edit in U2 settles all four as well.
 
 The excess-phase budget puts the cancelled share in U2's and U3's X ports (0.064 to 0.072 each), U3's Z- mirror pole (0.084 to 0.115), the node-A pole (0.126 to 0.135) and the C1 node capacitance (0.052 to 0.054). U1's lags cancel less than 0.01.
 
@@ -549,7 +596,7 @@ Not run
 -------
 
 - The pulse sweep was not refined below 225 uA at fast, -40 C, 3.6 V, and the onset of the cycle (the C1 amplitude at the smallest failing pulse) was measured at that point only. At the other three failing points only the 1 mA pulse was run.
-- The widened U1 was run at fast, -40 C, 3.6 V only. Its noise, THD and offset were not run, and no variant was run at the other failing points or at 85 C in the filter.
+- The widened conveyors were run in the filter at the four failing points only (k = 1.2, k = 2, the wider inputs and U3 at fast, -40 C, 3.6 V alone), and never at 85 C. Their noise, THD and offset were not run, nor the stability testbench for the U2 and U3 variants, and the legs were matched for the transconductance at fast, -40 C only.
 - u1_range on the extracted cell was run by hand in folders built from signoff runs, and through crossings/kaglif.toml on the schematic only (that configuration has no layout keys).
-- The node of U1 that decides whether the cycle holds was not found. The waveforms were saved for 1.2 us at 200 and 250 uA only.
+- The node that decides whether the cycle holds was not found. The waveforms were saved for 1.2 us at 200 and 250 uA only.
 - The budget rests on the fitted model, which meets model_corner within 0.5 %. Terms were not zeroed in the transistor netlist.
