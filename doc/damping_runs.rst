@@ -277,6 +277,32 @@ In copies of run folders at fast, -40 C, 3.6 V (ac and stability from `signoff s
 
 The widening leaves the small-signal filter in place (Q from 0.950 to 0.944, the corner within 0.05 MHz, ugf_x1 within 2.5 MHz). Every pulse settles in every variant of U1, with C1 reaching 1.35 to 1.89 V from VAG. The failing pulse does not scale with the range: a range 1.17 times wider (k = 1.2) moves it from 225 uA to beyond 1 mA, and the variant with three times wider inputs, whose range is 4 % narrower and whose Q is higher, settles too. The last two rows apply the k = 1.5 edit to U2 or to U3 alone, with U1 as drawn. U2, which reads C1 like U1 but carries no damping term, removes the cycle as well, while U3, which reads C2, does not.
 
+A second set keeps every current as drawn and changes only the legs, which trades transconductance for range, or widens U3. U1's lags cancel almost none of the damping (see the budget below), so the slower X1 loop leaves Q nearly in place (0.956 with 30 um legs, from the ac deck edited the same way).
+
+.. list-table:: Legs alone and U3, fast, -40 C, 3.6 V, 1 mA pulse
+   :header-rows: 1
+
+   * - change
+     - U1 1 dB range
+     - ripple_mv
+   * - U1 legs 11.5 um
+     - -0.418 to +0.390 V
+     - 1966 (cycle)
+   * - U1 legs 18 um
+     - -0.456 to +0.428 V
+     - 0.0000001
+   * - U1 legs 30 um
+     - -0.526 to +0.500 V
+     - 0.0000001
+   * - U2 legs 30 um
+     - as drawn
+     - 2004 (cycle)
+   * - U3 at k = 2
+     - as drawn
+     - 1961 (cycle)
+
+In U1 a range 12 % wider, taken from the legs at the same current, removes the cycle and 2.5 % does not. In U2 the same legs leave the cycle in place although the current edit removes it, and U3 does not matter either way.
+
 The same k = 1.5 edit was applied to U1, and separately to U2, in copies of the 1 mA run folders of the 12-point overload run (below) at the other three failing points, with the legs of the fast, -40 C match (18.0 um). Every run settles:
 
 .. list-table:: k = 1.5 at the failing points, 1 mA pulse, ripple_mv
@@ -579,16 +605,17 @@ The ac testbench gives 0.723 dB of peaking and Q 0.913 (f 0.452) at tt, 0.443 dB
 Result
 ------
 
-The proposed mechanism, in which U1's input pairs saturate on the C1 swing and the damping's describing gain (4/pi)(a/A) falls below the cancelled share f, is refuted on the extracted netlist, for four reasons:
+The proposed mechanism, in which U1's input pairs saturate on the C1 swing and the damping's describing gain (4/pi)(a/A) falls below the cancelled share f, does not hold in the form stated, although U1's range takes part:
 
-- The failing pulse does not scale with U1's range. A range 1.17 times wider at the same small-signal filter moves the failing pulse at fast, -40 C, 3.6 V from 225 uA to beyond 1 mA, and U1 with three times wider inputs settles at every pulse with a range 4 % narrower and a higher Q.
-- Widening U2 in the same way, which leaves U1 and the damping term as drawn, removes the cycle too.
+- The failing pulse does not scale with U1's range. A range 1.12 times wider (legs) or 1.17 times wider (current) moves it at fast, -40 C, 3.6 V from 225 uA to beyond 1 mA, where the describing gain predicts an onset of 1.19 and 1.24 V of C1, well inside the 1.87 V that the 1 mA pulse reaches.
+- U1 with three times wider inputs settles at every pulse with a range 4 % narrower and a higher Q.
+- Widening U2 by current, which leaves U1 and the damping term as drawn, removes the cycle too, while U2's range alone (legs) does not.
 - At fast, 85 C, 3.6 V the pulse drives C1 to 1.55 to 1.80 V from VAG, past the predicted onset of 1.56 V, at the point with the largest f (0.499), and the filter settles up to 2 mA.
 - Against f, the describing gain predicts eight cycles at the twelve points, and four of those settle.
 
-What the runs show instead is a trigger and a sustained state. The trigger is the windup of C2 at the LP integrator. Once the pulse asks for more LP current than U3 can return, C2 runs towards the supply while the pulse lasts, and its return drives C1 below VAG by more than 1.2 V. One extracted conveyor wired as U3 (the u1_range deck with Y1 swept instead of Y2, run by hand at five points) follows Y1 up to +0.80 V at slow, -40 C, 3.0 V, +0.89 V at tt, -40 C, 3.0 V, +0.99 V at fast, -40 C, 3.0 V, +1.01 V at fast, -40 C, 3.6 V and +1.19 V at fast, 85 C, 3.6 V. The windup therefore starts between 195 and 290 uA, and every 1 mA pulse winds C2 up, at the points that settle as well. The cycle then holds with U1 and U3 alternately saturated. Whether it holds depends on the two conveyors that read C1, since widening U1 or U2 removes it and widening U3 does not, and on the conveyors' compensation capacitor (doc/failures.rst), but not on the range of U1's pairs. The part of U1 and U2 that decides it was not isolated.
+What the runs show instead is a trigger and a sustained state. The trigger is the windup of C2 at the LP integrator. Once the pulse asks for more LP current than U3 can return, C2 runs towards the supply while the pulse lasts, and its return drives C1 below VAG by more than 1.2 V. One extracted conveyor wired as U3 (the u1_range deck with Y1 swept instead of Y2, run by hand at five points) follows Y1 up to +0.80 V at slow, -40 C, 3.0 V, +0.89 V at tt, -40 C, 3.0 V, +0.99 V at fast, -40 C, 3.0 V, +1.01 V at fast, -40 C, 3.6 V and +1.19 V at fast, 85 C, 3.6 V. The windup therefore starts between 195 and 290 uA, and every 1 mA pulse winds C2 up, at the points that settle as well. The cycle then holds with U1 and U3 alternately saturated. Whether it holds depends on the two conveyors that read C1: on U1's range, on U2's current and on the conveyors' compensation capacitor (doc/failures.rst), but not on U3. The describing gain of U1's pairs against f does not predict where it holds. The part of U1 and U2 that decides it was not isolated.
 
-The temperature and supply pattern is recorded without a cause. At -40 C the range is 0.39 to 0.48 V against 0.54 to 0.70 V at 85 C, at -40 C and 3.6 V X steps to the clamp level past the range instead of compressing, and the cycle swings C1 by 2.7 V peak to peak at 3.6 V against 2.2 V at 3.0 V. Since the range itself is not causal, these runs do not say why the cycle needs the cold. Widening U1 by current (k = 1.5 gives -0.58 to +0.71 V at -40 C) meets the 0.5 V range asked of U1 and settles the 1 mA pulse at all four failing points, at a cost of 2.6 degrees of pm_x1 at fast, -40 C, 3.6 V, but the runs do not show that it does so through the range, because the same edit in U2 settles all four as well.
+The temperature and supply pattern is recorded without a cause. At -40 C the range is 0.39 to 0.48 V against 0.54 to 0.70 V at 85 C, at -40 C and 3.6 V X steps to the clamp level past the range instead of compressing, and the cycle swings C1 by 2.7 V peak to peak at 3.6 V against 2.2 V at 3.0 V. Because the describing gain does not predict the points, these runs do not say why the cycle needs the cold. Widening U1 by current (k = 1.5 gives -0.58 to +0.71 V at -40 C) meets the 0.5 V range asked of U1 and settles the 1 mA pulse at all four failing points, at a cost of 2.6 degrees of pm_x1 at fast, -40 C, 3.6 V, and the same edit in U2 settles all four as well.
 
 The excess-phase budget puts the cancelled share in U2's and U3's X ports (0.064 to 0.072 each), U3's Z- mirror pole (0.084 to 0.115), the node-A pole (0.126 to 0.135) and the C1 node capacitance (0.052 to 0.054). U1's lags cancel less than 0.01.
 
@@ -596,7 +623,7 @@ Not run
 -------
 
 - The pulse sweep was not refined below 225 uA at fast, -40 C, 3.6 V, and the onset of the cycle (the C1 amplitude at the smallest failing pulse) was measured at that point only. At the other three failing points only the 1 mA pulse was run.
-- The widened conveyors were run in the filter at the four failing points only (k = 1.2, k = 2, the wider inputs and U3 at fast, -40 C, 3.6 V alone), and never at 85 C. Their noise, THD and offset were not run, nor the stability testbench for the U2 and U3 variants, and the legs were matched for the transconductance at fast, -40 C only.
+- The edited conveyors were run in the filter at the four failing points only (k = 1.2, k = 2, the wider inputs, the legs alone and U3 at fast, -40 C, 3.6 V alone), and never at 85 C. Their noise, THD and offset were not run, nor the stability testbench for the U2 and U3 variants and the legs alone, and the legs of the k variants were matched for the transconductance at fast, -40 C only.
 - u1_range on the extracted cell was run by hand in folders built from signoff runs, and through crossings/kaglif.toml on the schematic only (that configuration has no layout keys).
 - The node that decides whether the cycle holds was not found. The waveforms were saved for 1.2 us at 200 and 250 uA only.
 - The budget rests on the fitted model, which meets model_corner within 0.5 %. Terms were not zeroed in the transistor netlist.
