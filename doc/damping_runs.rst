@@ -465,7 +465,7 @@ Excess-phase budget
 
 The budget was taken with the fitted conveyor model of each corner point of signoff/kaglif.limits.toml (tt at 27 C, 3.3 V; slow at -40 C, 3.0 V; fast at 85 C, 3.6 V), from `signoff sim signoff/kaglif.toml model --corner tt` and `--corner slow,fast`. In a copy of each model run folder the filter deck of the testbench was rewritten with a model card of its own for each of U1 to U3, with the same extracted khn_rc, bias, vag_buffer, DAC network and loads, and rerun with one term set to zero at a time. The share of a term is Qp (1/Q without it - 1/Q with it), with Qp = 0.5. The model filter gives Q of 0.906, 0.852 and 0.992 against 0.913, 0.862 and 0.998 for the transistor filter in the same deck. With every lag and every port capacitance of the model set to zero, and the DAC capacitor and the wire loads of A, C1, C2 and X1 to X3 removed, it gives 0.498, 0.497 and 0.496, so the terms below account for the whole departure from the passive Q.
 
-A lag tau in the main loop (U2, U3 or node A) turns the denominator into s^2 + (w0/Qp) s + w0^2 (1 - s tau), so the s term falls by w0^2 tau and the share is Qp w0 tau, with w0 from the model filter's f0 (15.40, 13.31 and 17.62 MHz). This is the formula column. A lag in the Y2 path of U1 alone delays the damping term itself and raises the damping by w0 tau / (2 Qp) instead, and a lag common to both paths of U1 (its X port and its Z+ copy) nearly cancels at this Q. The formula reads 10 to 25 % under the zeroing, because each w0 tau is 0.1 to 0.2 rad and the terms interact (the single shares add to 0.36 to 0.41 against 0.42 to 0.50 all at once).
+A lag tau in the main loop (U2, U3 or node A) turns the denominator into s^2 + (w0/Qp) s + w0^2 (1 - s tau), so the s term falls by w0^2 tau and the share is Qp w0 tau, with w0 from the model filter's f0 (15.40, 13.31 and 17.62 MHz). This is the formula column. A lag in the Y2 path of U1 alone delays the damping term itself and raises the damping by w0 tau / (2 Qp) instead, and a lag common to both paths of U1 (its X port and its Z+ copy) nearly cancels at this Q. The formula reads 10 to 30 % under the zeroing, because each w0 tau is 0.1 to 0.2 rad and the terms interact (the single shares add to 0.36 to 0.41 against 0.42 to 0.50 all at once).
 
 .. list-table:: Share of the passive damping cancelled at f0, by zeroing one term in the model filter
    :header-rows: 1
