@@ -15,7 +15,7 @@ xspare4 ib_spare4 ib_spare4 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps
 vag vag 0 {0.4*vdd}
 vy1 y1 0 dc {0.4*vdd} ac 1
 vy2 y2 0 {0.4*vdd}
-xd y1 y2 vag x xs zp1 zp2 zn ib it vdd_dvcc 0 dvcc
+xd y1 y2 vag x xs zp1 zp2 zn ib it 0 vdd_dvcc 0 dvcc
 vbreak x xs dc 0 ac 0
 rx x vag 2.05k noisy=0
 cw_x x 0 20f
@@ -25,6 +25,13 @@ vz3 zn vag 0
 
 .control
 let supply_ua = 999
+
+* inputs and the analog ground at the bias block's vref, which the buffer follows in the filter
+op
+let vref_v = v(vref)
+alter vag dc = $&vref_v
+alter vy1 dc = $&vref_v
+alter vy2 dc = $&vref_v
 op
 let supply_ua = -i(vdd_dvcc)*1e6
 echo "dvcc_supply_ua = $&supply_ua"
