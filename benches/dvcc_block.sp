@@ -15,7 +15,7 @@ xspare4 ib_spare4 ib_spare4 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps
 vag vag 0 {0.4*vdd}
 vy1 y1 0 dc {0.4*vdd} ac 1
 vy2 y2 0 {0.4*vdd}
-xd y1 y2 vag x xs zp1 zp2 zn ib it 0 vdd_dvcc 0 dvcc
+xd y1 y2 vag x xs zp1 zp2 zn ib it vdd_dvcc 0 dvcc
 vbreak x xs dc 0 ac 0
 rx x vag 2.05k noisy=0
 cw_x x 0 20f

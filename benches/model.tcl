@@ -86,7 +86,7 @@ vag vag 0 {0.4*vdd}
 vy1 y1 vag dc 0 ac 0
 vy2 y2 vag dc 0 ac 0
 vref ref vag dc 0 ac 0
-xd y1 y2 ref x xs zp1 zp2 zn ib it 0 vdd_dvcc 0 dvcc
+xd y1 y2 ref x xs zp1 zp2 zn ib it vdd_dvcc 0 dvcc
 vsense x xs 0
 vmx x x_load 0
 rx x_load vag @x_load noisy=0
@@ -233,8 +233,8 @@ set swapped_core [regsub -all {\mkaglif_core\M} $swapped_core kaglif_core_matrix
 set swapped_top [regsub -all {\mkaglif_core\M} $top kaglif_core_matrix]
 set static {tau_beta1 0 tau_beta2 0 tau_alpha_p1 0 tau_alpha_p2 0 tau_alpha_n 0 l_x 0}
 foreach {variant overrides} [list model {} static $static] {
-    set cells ".subckt dvcc_matrix y1 y2 ref x xs zp1 zp2 zn ib it comp vdd vss\n"
-    append cells "ndvcc y1 y2 ref x xs zp1 zp2 zn ib it comp vdd vss dvcc_fit\n"
+    set cells ".subckt dvcc_matrix y1 y2 ref x xs zp1 zp2 zn ib it vdd vss\n"
+    append cells "ndvcc y1 y2 ref x xs zp1 zp2 zn ib it vdd vss dvcc_fit\n"
     append cells [model_card dvcc_fit $overrides] "\n.ends dvcc_matrix\n" $swapped_core \n $swapped_top
     write_text [file join $run_dir kaglif_$variant.sp] $cells
 }

@@ -6,6 +6,7 @@ kaglif lp output offset current, one mismatch sample
 
 vdd vdd 0 {vdd}
 xdut iin ilp ibp ihp vag vdd 0 kaglif
+idac dac_ref iin dc 0 ac 1
 
 .control
 * taken after a short transient, because a failed operating point would fall back to one silently
@@ -27,5 +28,16 @@ let offset_u3_ua = ilp_offset_ua - offset_u1_ua - offset_u2_ua
 echo "offset_u1_ua = $&offset_u1_ua"
 echo "offset_u2_ua = $&offset_u2_ua"
 echo "offset_u3_ua = $&offset_u3_ua"
+
+* the lp corner of the same sample, whose spread over the samples is that of the c1 and c2
+* array and the conveyors
+let sample_corner_mhz = 0
+ac dec 100 1meg 100meg
+let lp_db = db(i(vmlp))
+meas ac gain_low find lp_db at=1e6
+let lp_3db = gain_low - 3
+meas ac f3db when lp_db=lp_3db fall=1
+let sample_corner_mhz = f3db/1e6
+echo "sample_corner_mhz = $&sample_corner_mhz"
 .endc
 .end

@@ -9,28 +9,28 @@ vdd vdd 0 {vdd}
 xbias vdd 0 ib1 ib2 ib3 ib4 it1 it2 it3 vref bias
 xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
 vbreak_vag vag vag_sense dc 0 ac {loop==4}
-xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd vdd 0 dvcc
-xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 it2 0 vdd 0 dvcc
-xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 it3 0 vdd 0 dvcc
+xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd 0 dvcc
+xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 it2 vdd 0 dvcc
+xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 it3 vdd 0 dvcc
 vbreak_x1 x1 x1_sense dc 0 ac {loop==1}
 vbreak_x2 x2 x2_sense dc 0 ac {loop==2}
 vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
 xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
 
 * wire loads of wires.sp
-cw_a iin 0 91f
-cw_c1 c1 0 40f
-cw_c2 c2 0 36f
+cw_a iin 0 90f
+cw_c1 c1 0 39f
+cw_c2 c2 0 35f
 cw_x1 x1 0 31f
 cw_x2 x2 0 24f
 cw_x3 x3 0 48f
-cw_hp ihp 0 28f
-cw_bp ibp 0 59f
-cw_lp ilp 0 88f
-cw_vag vag 0 146f
+cw_hp ihp 0 27f
+cw_bp ibp 0 58f
+cw_lp ilp 0 86f
+cw_vag vag 0 150f
 cw_ib1 ib1 0 10f
 cw_ib2 ib2 0 33f
-cw_ib3 ib3 0 44f
+cw_ib3 ib3 0 43f
 cw_ib4 ib4 0 30f
 cw_it1 it1 0 11f
 cw_it2 it2 0 33f

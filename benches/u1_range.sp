@@ -14,7 +14,7 @@ xspare_it3 it_spare3 it_spare3 0 0 sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p
 * follows in the filter
 vag vag 0 {0.4*vdd}
 vy2 y2 vag dc 0
-xd vag y2 vag x x zp1 zp2 0 ib it vdd vdd 0 dvcc
+xd vag y2 vag x x zp1 zp2 0 ib it vdd 0 dvcc
 rx x vag 2.05k noisy=0
 rz1 zp1 z_ref 1k noisy=0
 rz2 zp2 z_ref 1k noisy=0

@@ -4,8 +4,8 @@ begin dvcc
 # drawn as its fingers, which LVS merges back. Rows are stacked from the output stage
 # at the bottom to the input pairs at the top, each over its own channel, with the
 # bias on the left and the x-loop nodes on the right, next to the ports.
-set terminals {y1 y2 ref x xs zp1 zp2 zn ib it comp vdd vss}
-set edge 254.0
+set terminals {y1 y2 ref x xs zp1 zp2 zn ib it vdd vss}
+set edge 227.0
 
 # x and z units, common centroid with the x units innermost; the device and cascode
 # halves are groups of their own, so that the gate and drain links sit between them
@@ -71,8 +71,8 @@ row {
 # pmos output stage and the nmos z- mirror
 row {
     {x 0.3 0.8} {sink_d 0.3 0.8} {gp 0.3 0.8} {gn 0.3 0.8} zp1 zp2 zn
-} {zp1 zp2 zn comp} {
-    link {vdd vss vcn vcp}
+} {zp1 zp2 zn} {
+    link {vdd vss vcn vcp vcf}
     foreach output {xp1 xp2 z1p z2p z3p} {
         resistor 4 15.28 [list ${output}_deg vdd 2]
     }
@@ -90,14 +90,14 @@ row {
         mqnd 6 1 qn_d sink_d qnd_deg
         dummy 6 1 - - -
         dummy 6 0.5 - - -
-        mqndc 6 0.5 sink_d vcn qn_d
-        mqnoc 6 0.5 zn vcn qn_o
-        mqnoc 6 0.5 zn vcn qn_o
-        mqndc 6 0.5 sink_d vcn qn_d
-        mqndc 6 0.5 sink_d vcn qn_d
-        mqnoc 6 0.5 zn vcn qn_o
-        mqnoc 6 0.5 zn vcn qn_o
-        mqndc 6 0.5 sink_d vcn qn_d
+        mqndc 6 0.5 sink_d vcf qn_d
+        mqnoc 6 0.5 zn vcf qn_o
+        mqnoc 6 0.5 zn vcf qn_o
+        mqndc 6 0.5 sink_d vcf qn_d
+        mqndc 6 0.5 sink_d vcf qn_d
+        mqnoc 6 0.5 zn vcf qn_o
+        mqnoc 6 0.5 zn vcf qn_o
+        mqndc 6 0.5 sink_d vcf qn_d
         dummy 6 0.5 - - -
     }
     set x [expr {max($x, 134.0)}]
@@ -106,17 +106,6 @@ row {
     link {gn gp} 2.0
     set x [expr {max($x, 195.0)}]
     group pmos vdd [output_half p cascode $drains(p)]
-
-    # u1's second compensation network on gn, switched in by comp, clear of the x, zp1
-    # and zp2 columns rising from below
-    set x [expr {max($x, 225.5)}]
-    resistor 1 12 {gn gn_aux}
-    capacitor 12 1 gn_aux gn_switch
-    group nmos vss {
-        mswn 2 0.5 gn_switch comp vss
-        mswn 2 0.5 gn_switch comp vss
-    }
-    link {comp}
 }
 
 # bias resistors, class-ab control and compensation
@@ -151,8 +140,8 @@ row {
         mfp 4 0.5 gn vfp gp
         mkn 2 0.5 vss vcf gn
     }
-    resistor 1 12 {gn gn_comp 2}
-    resistor 1 12 {gp gp_comp 2}
+    resistor 1 10.5 {gn gn_comp 2}
+    resistor 1 10.5 {gp gp_comp 2}
     resistor 4 15.9 {sp_deg vss 2}
     resistor 2 15.9 {sq_deg vss 2}
     resistor 2 15.9 {sm_deg vss 2}
@@ -161,14 +150,6 @@ row {
     # up between the sinks' gate drops, and over the bias resistors to the compensation
     link {sp_deg sq_deg sm_deg sn_deg} 2.38 191.28
     link {gn_comp gp_comp} 2.0 50.0
-
-    # u1's second compensation network on gp
-    resistor 1 12 {gp gp_aux}
-    capacitor 12 1 gp_aux gp_switch
-    group nmos vss {
-        mswp 2 0.5 gp_switch comp vss
-        mswp 2 0.5 gp_switch comp vss
-    }
 }
 
 # folding stage: mirror, cascodes and sinks
@@ -176,8 +157,8 @@ row {
     {fold_n 0.3 0.8} {fold_p 0.3 0.8} {mirror 0.3 0.8} {gn 0.3 0.8} {gp 0.3 0.8}
 } {} {
     link [concat $bias ib it]
-    capacitor 11 1 gn_comp vss
-    capacitor 11 1 vdd gp_comp
+    capacitor 14 1 gn_comp vss
+    capacitor 14 1 vdd gp_comp
     set x [expr {max($x, 73.0)}]
     capacitor 14 1 tp_deg vdd
     capacitor 14 1 tn_deg vdd

@@ -5,9 +5,9 @@
 //   i(zp1) = alpha_p1(s) i_x,  i(zp2) = alpha_p2(s) i_x,  i(zn) = -alpha_n(s) i_x
 // with every tracking term h0 / (1 + s tau), i_x the current that leaves the x branch
 // ahead of c_x, and z currents taken out of their pins
-module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, comp, vdd, vss);
-    inout y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, comp, vdd, vss;
-    electrical y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, comp, vdd, vss;
+module dvcc(y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, vdd, vss);
+    inout y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, vdd, vss;
+    electrical y1, y2, ref, x, xs, zp1, zp2, zn, ib, it, vdd, vss;
     electrical x_source, track_y1, track_y2, copy_p1, copy_p2, copy_n;
 
     // voltage tracking, y to x

@@ -32,9 +32,9 @@ xm7c ib3 vbpc d7 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={
 xm8 d8 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 xm8c ib4 vbpc d8 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 
-* input-stage currents of the conveyors, it1 twice the others for u1's input range
-xm9 d9 vbp vdd vdd sg13_hv_pmos w={scale*96u} l=2u ng=2 as={scale*36.48p} ad={scale*36.48p} ps={4*(scale*48u+0.38u)} pd={4*(scale*48u+0.38u)}
-xm9c it1 vbpc d9 vdd sg13_hv_pmos w={scale*96u} l=1u ng=2 as={scale*36.48p} ad={scale*36.48p} ps={4*(scale*48u+0.38u)} pd={4*(scale*48u+0.38u)}
+* input-stage currents of the conveyors, it1 1.5 times the others for u1's input range
+xm9 d9 vbp vdd vdd sg13_hv_pmos w={scale*72u} l=2u ng=1 as={scale*27.36p} ad={scale*27.36p} ps={2*(scale*72u+0.38u)} pd={2*(scale*72u+0.38u)}
+xm9c it1 vbpc d9 vdd sg13_hv_pmos w={scale*72u} l=1u ng=1 as={scale*27.36p} ad={scale*27.36p} ps={2*(scale*72u+0.38u)} pd={2*(scale*72u+0.38u)}
 xm10 d10 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 xm10c it2 vbpc d10 vdd sg13_hv_pmos w={scale*48u} l=1u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}
 xm11 d11 vbp vdd vdd sg13_hv_pmos w={scale*48u} l=2u ng=1 as={scale*18.24p} ad={scale*18.24p} ps={2*(scale*48u+0.38u)} pd={2*(scale*48u+0.38u)}

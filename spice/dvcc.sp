@@ -1,4 +1,4 @@
-.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib it comp vdd vss
+.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib it vdd vss
 
 * bias from ib (20 uA in)
 xmb0 ib ib b0_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
@@ -78,19 +78,10 @@ xmkn vss vcf gn vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmkp vdd vcpf gp vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * compensation
-xcgn gn_comp vss cap_cmim w=11u l=11u $ dominant pole, tracks rppd and cmim like the filter
-xrgn gn gn_comp vss rppd w=1u l=24u b=0 $ zero near 130 mhz, for margin at the x-loop crossing
-xcgp vdd gp_comp cap_cmim w=11u l=11u
-xrgp gp gp_comp vss rppd w=1u l=24u b=0
-
-* a second network that comp high switches in, for u1, whose input stage at twice the
-* current would otherwise cross too fast; off, it leaves u2 and u3 their faster x loops
-xrgn2 gn gn_aux vss rppd w=1u l=12u b=0
-xcgn2 gn_aux gn_switch cap_cmim w=12u l=12u
-xmswn gn_switch comp vss vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ a few hundred ohms on, against 3.1 kohm
-xrgp2 gp gp_aux vss rppd w=1u l=12u b=0
-xcgp2 gp_aux gp_switch cap_cmim w=12u l=12u
-xmswp gp_switch comp vss vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xcgn gn_comp vss cap_cmim w=14u l=14u $ dominant pole, tracks rppd and cmim like the filter, sized for u1 at 1.5 times the input-stage current
+xrgn gn gn_comp vss rppd w=1u l=21u b=0 $ zero near 100 mhz, for margin at the x-loop crossing
+xcgp vdd gp_comp cap_cmim w=14u l=14u
+xrgp gp gp_comp vss rppd w=1u l=21u b=0
 
 * x stage, two output units, so each z copy carries half the x current
 xmxp1 xp1_s gp xp1_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA quiescent
@@ -128,11 +119,11 @@ xmz3nc source_d vcn z3n_s vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p p
 xmz3n z3n_s gn z3n_deg vss sg13_hv_nmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 xrz3n z3n_deg vss vss rppd w=4u l=30.55u b=0
 xmqnd qn_d sink_d qnd_deg vss sg13_hv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ diode side of the nmos mirror
-xmqndc sink_d vcn qn_d vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ low-voltage cascode, so both sides see one drain voltage
+xmqndc sink_d vcf qn_d vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ on the folding cascodes' lower bias, which leaves the mirror room when hot
 xrqnd qnd_deg vss vss rppd w=4u l=22.84u b=0 $ 1.5 kohm, ten times 1/gm, sets the mirror gain
 xmqno qn_o sink_d qno_deg vss sg13_hv_nmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xrqno qno_deg vss vss rppd w=4u l=22.84u b=0
-xmqnoc zn vcn qn_o vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xmqnoc zn vcf qn_o vss sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xmqpd qp_d source_d qpd_deg vdd sg13_hv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ diode side of the pmos mirror
 xmqpdc source_d vcp qp_d vdd sg13_hv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xrqpd vdd qpd_deg vss rppd w=4u l=22.84u b=0
