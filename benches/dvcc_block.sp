@@ -38,7 +38,8 @@ echo "dvcc_supply_ua = $&supply_ua"
 
 * input noise with the loop closed
 noise v(x, vag) vy1 dec 20 1e5 1e8 1
-setplot noise1
+* the spectrum is the plot before the integrated noise, whatever the plots before it
+setplot previous
 let noise_1mhz_nv = inoise_spectrum[20]*1e9
 let noise_10mhz_nv = inoise_spectrum[40]*1e9
 echo "dvcc_noise_1mhz_nv = $&noise_1mhz_nv"

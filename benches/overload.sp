@@ -6,6 +6,10 @@ kaglif recovery from a 100 ns overload pulse into the input
 
 .param pulse=1m
 
+* a limit cycle swings c2 by volts and a settled filter by under a microvolt, so a relative
+* tolerance of 1e-3 decides the row as well and runs a cycling point about four times faster
+.options reltol=1e-3
+
 vdd vdd 0 {vdd}
 xdut iin ilp ibp ihp vag vdd 0 kaglif
 

@@ -5,6 +5,10 @@ kaglif start-up from a discharged circuit on supply ramps of 1 us and 100 us
 .include wires.sp
 .param ramp=1u start=vdd
 
+* first-order gear, because on the extracted cells the second-order step collapsed at node a
+* during the 1 us ramp at fast, -40 c, 3.0 v (timestep too small near 1.4 us)
+.options maxord=1
+
 * the ramp starts at full supply for the operating point, because a failed one falls back to a
 * transient operating point from the time-zero value of the source
 vdd vdd 0 dc {vdd} pwl(0 {start} {ramp} {vdd})

@@ -1,6 +1,8 @@
 Damping and overload runs
 =========================
 
+Every run in this note was made on the design of commit 7bf7828, before the second revision of the conveyor and the core, whose changes doc/failures.rst records (Damping, input range and the compact core). The last section gives the revised design's figures.
+
 The damping term of the KHN loop, s/(C1 R2) in the denominator, is carried by U1, whose Y2 input senses C1 and whose Z+ copy of the X current returns the result to C1. With the drawn values (R1 4.1 kOhm, R2 to R4 2.05 kOhm behind half copies, C1 0.94 pF, C2 3.76 pF) the passive Q is sqrt(C1/C2) = 0.5. The extracted filter reaches Q of 0.86 to 1.0 over the 12 points of overload_recovery, so the conveyors and the node parasitics cancel a share f = 1 - 0.5/Q of the passive damping. This note gives the runs on the extracted dvcc and khn_rc that test the proposed mechanism of the overload limit cycle (design review R17) and the budget of that share (R16). Q is taken from the BP response as f0 over the -3 dB bandwidth, with f0 the geometric mean of the BP edges.
 
 Testbenches
@@ -627,3 +629,27 @@ Not run
 - u1_range on the extracted cell was run by hand in folders built from signoff runs, and through crossings/kaglif.toml on the schematic only (that configuration has no layout keys).
 - The node that decides whether the cycle holds was not found. The waveforms were saved for 1.2 us at 200 and 250 uA only.
 - The budget rests on the fitted model, which meets model_corner within 0.5 %. Terms were not zeroed in the transistor netlist.
+
+The revised design
+------------------
+
+The revision lowered the passive Q to 0.38 (C1 and C2 of 2 and 14 units of 0.28 pF, passive f0 26 MHz) against the budget above, and gave U1 1.5 times the input-stage current. The sign-off run of commit 2646bb2 (`signoff run signoff/kaglif.toml`) gives the LP peaking and corner below, at each corner the least and the largest over -40 and 85 C with 3.0 and 3.6 V, and settles the 1 mA pulse at all twelve points (C2 swing under 0.001 mV from 3 to 4 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peak_db
+     - f3db_mhz
+   * - tt
+     - 0.04 to 0.22 dB
+     - 17.57 to 17.73 MHz
+   * - slow
+     - 0.0004 to 0.08 dB
+     - 14.36 to 14.47 MHz
+   * - fast
+     - 0.16 to 0.44 dB
+     - 21.58 to 22.14 MHz
+
+The peaking is largest at fast, 85 C, as before, where the X ports of U2 and U3 and U3's Z- mirror are slowest against f0.
+

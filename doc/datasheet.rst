@@ -12,7 +12,7 @@ Each conveyor copies the voltage difference of its Y inputs to X, V(X) - V(REF) 
 
     w0 = sqrt(R1/(R2 R3 R4 C1 C2))      Q = sqrt(R1 R2 C1/(R3 R4 C2))
 
-The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The conveyors' own lag raises the corner, by a third over that of a conveyor model without it (doc/model.rst), and this shift is held over corners because each conveyor's X loop is compensated with cap_cmim against a transconductance that the constant-gm bias ties to rppd.
+The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The conveyors' own lag raises Q and the corner, so the passive Q is set to 0.38 and the passive f0 to 26 MHz, which bring the filter close to Butterworth at its corners. The shift is held over corners because each conveyor's X loop is compensated with cap_cmim against a transconductance that the constant-gm bias ties to rppd. U1, whose input pairs carry the whole C1 swing, runs its input stage at 1.5 times the current of U2 and U3 for input range.
 
 ::
 
@@ -22,7 +22,7 @@ The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The 
                              U3.Y1 <-- C2      U3.X --> R4 -- VAG   U3.Z+ --> ilp
                 A <---------------------------------------------   U3.Z-
     C1, C2, CVAG -- VAG      U2.Y2 = U3.Y2 = every REF = VAG
-    bias: beta multiplier + start-up --> ib1..ib4, vref      vag_buffer: vref --> VAG
+    bias: beta multiplier + start-up --> ib1..ib4, it1..it3, vref      vag_buffer: vref --> VAG
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +30,13 @@ The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The 
    * - Block
      - Contents
    * - dvcc (U1 to U3)
-     - two degenerated PMOS input pairs, folded cascode, class-AB X stage of two 2 kOhm degenerated units, Z+ copies of one unit each, Z- through degenerated mirrors
+     - two degenerated PMOS input pairs whose current follows the input-stage bias port it, folded cascode, class-AB X stage of two 2 kOhm degenerated units, Z+ copies of one unit each, Z- through degenerated mirrors
    * - khn_rc
-     - R1 4.1 kOhm, R2 to R4 2.05 kOhm, C1 0.94 pF, C2 3.76 pF, CVAG 30 pF
+     - R1 4.1 kOhm, R2 to R4 2.05 kOhm, C1 0.56 pF and C2 3.91 pF in one common-centroid array, CVAG 30 pF
    * - vag_buffer
-     - class-AB transconductor holding VAG = 0.4 vdd on CVAG, rated 600 uA peak
+     - class-AB transconductor holding VAG at vref on CVAG, rated 600 uA peak
    * - bias
-     - constant-gm beta multiplier on rppd with start-up, four 20 uA outputs and vref
+     - constant-gm beta multiplier on rppd with start-up, four 20 uA outputs, input-stage currents of 30, 20 and 20 uA, and vref, 0.23 vdd plus a share of the core current, which rises about 0.1 V from 27 to 85 C
 
 Pins
 ----

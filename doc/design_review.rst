@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan later added three cases (R1 to R3), and a review of the first working filter's figures added R4 to R15. Each row gives the failing case, its severity, what was done about it and the bench, row or run that covers it. Severity is the reviewers' own.
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked concrete cases through it by hand. A second reading of the plan later added three cases (R1 to R3), a review of the first working filter's figures added R4 to R15, and a review of the drawn core added R16 to R21 with five faults (P1 to P5) in the plan for their repair. Each row gives the failing case, its severity, what was done about it and the bench, row or run that covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - R2
      - A bias that never starts ends the ramp in its dead state, so a settling time taken against the final values of the same record passes.
      - serious
-     - The final values come from an operating point at full supply whose bias current and VAG are checked against a design window (10 to 40 uA, VAG within 5 % of 0.4 vdd). The ramps start from a discharged circuit (uic), and a record that ends outside 5 % prints 999 us.
+     - The final values come from an operating point at full supply whose bias current and VAG are checked against a design window (10 to 40 uA, VAG within 5 % of vref, and vref between 0.35 and 0.5 vdd). The ramps start from a discharged circuit (uic), and a record that ends outside 5 % prints 999 us.
      - startup bench, and the planted fault that turns the start-up pull-up off
    * - R3
      - Only noise and corner were to be simulated again from the extracted core, and x and xs merge into one node once extracted, so the stability bench could not break the loop.

@@ -41,57 +41,70 @@ Noise budget
       * - Mechanism
         - First design
         - Revised
+        - Second revision
         - What moved it
       * - Z+ copies
         - 2098
         - 700
+        - 674
         - copies at half the X current, 2 kOhm degeneration, wider devices (flicker 1238 to 145)
       * - X stage
         - 1673
         - 329
+        - 307
         - the same, and the X noise is copied to each output at half weight
       * - input devices
         - 1218
         - 721
+        - 624
         - 48 um devices at 60 uA instead of 20 um at 40 uA
       * - Z- replica
         - 658
         - 218
+        - 201
         - as the Z+ copies
       * - folding sinks
         - 641
         - 439
+        - 356
         - 180 uA sinks with 0.25 V of rppd degeneration, folded current 60 uA
       * - Z- mirrors
         - 463
         - 367
+        - 331
         - 1.5 kOhm degeneration, mirror gain set by the resistor ratio
       * - R2 to R4
         - 317
         - 176
+        - 159
         - halved with the copies (k = 0.5), each two parallel 4.1 kOhm units
       * - input legs
         - 216
         - 239
+        - 215
         - unchanged 320 Ohm
       * - fold cascodes and mirror
         - 178
         - 169
+        - 159
         - degeneration bypassed above the loop's crossing
       * - R1
         - 105
         - 114
+        - 102
         - unchanged 4.1 kOhm
       * - class-AB control and bias
         - 75
         - 64
+        - 63
         -
       * - total
         - 87.4 nA
         - 59.5 nA
+        - 56.5 nA
         -
 
-   The revision cut the transistor share from about 7100 to 3200 nA squared and the resistors R2 to R4 by half. Halving every transistor source alone would have left about 67 nA, so the current scaling at the Z outputs carried the rest.
+   The revision cut the transistor share from about 7100 to 3200 nA squared and the resistors R2 to R4 by half. Halving every transistor source alone would have left about 67 nA, so the current scaling at the Z outputs carried the rest. The second revision column is the same split on the schematic of commit 2646bb2 (`signoff sim signoff/kaglif.toml noise --corner fast --at temp=85 --at vdd=3.6 --schematic`), whose components add up to its circuit total of 56.5 nA. Every path fell by 5 to 20 %, most of it from the lower passive Q, whose smaller peaking narrows the band in which the conveyors' noise reaches the output. U1's input stage at 1.5 times the current adds less to the folding sinks than the narrower band takes away. On the drawn core the worst point gives 56.1 nA (sign-off run of commit 2646bb2).
 
 Cascode biases that did not track the output devices
    With the old weak-diode cascode biases, lifted and lowered for the degenerated output units, the slow corner had margin but at tt and fast the folding cascodes, the mirror cascodes and the Z- mirror cascodes sat 0.3 to 0.55 V below saturation (100 uA peak, 2 MHz). The diode voltages move with temperature and process differently from the gate voltages of the wide output devices. Every cascode bias now comes from a replica of its cascode at the cascode's current density over a fixed rppd drop from a rail, so the fold nodes and the mirror sources sit at set levels. The worst margin went to -0.09 V or better at slow, tt and fast.
@@ -156,6 +169,82 @@ Extracted conveyor in the filter
         - not run
 
    In the cycle C1 swings from 0.05 to 3.0 V and node A from 0.57 to 2.26 V, so U1's input pairs, which carry the whole of V(A) - V(C1), are fully steered. This points to U1's input range, as for the full-scale tone at 20 MHz (doc/crossings.rst), rather than to the compensation alone. Clamps of twice the width (4 um) leave the limit cycle in place (1889 mV). With the drawn values a pulse of 200 uA (twice full scale) settles, and pulses of 300, 400 and 700 uA end in the same cycle (1993 mV). The overload wants smaller capacitors and the HP loop larger ones, and no pair of values tried meets both on the extracted cells (12 um capacitors were run on the stability testbench only), so the drawn values stay and the pm_x1 and overload_recovery rows are open. The margin is lost to the drawn wiring and junctions, and the nodes that carry the loss were not isolated. Because the overload row fails without any fault, the planted fault that removes the clamps (caught on the schematic, 2847 mV at fast, -40 C, 3.6 V) is left out of the configuration until the row passes.
+
+Damping, input range and the compact core
+-----------------------------------------
+
+The second revision of the conveyor and the core addressed the filter's Q, its limit cycle after an overload, U1's input range, the output headroom for THD at 3.0 V and the wiring of the drawn conveyor. Figures on the previous design come from doc/damping_runs.rst, which names its runs. Runs "by hand" below are run folders of `signoff sim signoff/kaglif.toml` whose extracted netlist (cells.spice) was edited and rerun with ngspice in place. Runs "on the old wiring" are such folders on the drawn core of commit 7bf7828, given the revised netlist's devices and values. They compare variants on one parasitic load and are no sign-off figure.
+
+Limit cycle not set by U1's pair range alone
+   The proposed mechanism held that U1's input pairs, which carry the C1 swing, saturate, and that the damping's describing gain (4/pi)(a/A) then falls below the share f of the passive damping that the conveyors' lag cancels. The runs of doc/damping_runs.rst refute it in that form. The failing pulse at fast, -40 C, 3.6 V (225 uA) did not scale with U1's range: a range 1.17 times wider moved it beyond 1 mA, and U1 with inputs three times wider but a range 4 % narrower settled as well. At fast, 85 C, 3.6 V pulses up to 2 mA drove C1 1.55 to 1.80 V from VAG and settled, and the describing-function test predicted eight cycles at the twelve points where four occur. The trigger is C2 winding up at U3's output limit while the pulse lasts, and whether the cycle then holds depends on U1's input stage (every change to it that was tried removed the cycle), on U2's current and on the compensation, but not on U3. The node that decides it was not isolated, and why the cycle needs both the cold and 3.6 V is not explained.
+
+U1's input stage at more current
+   The input tails and the pair share of the folding sinks now mirror a bias current of their own (port it), so U1 can take more there than U2 and U3 while all three share one layout. On the old wiring at fast, -40 C, 3.6 V the 1 mA pulse left a 2230 mV cycle with U1's input stage at 20 uA and settled at 40 uA, with the revision's other changes in place in both runs, and the netlist at 40 uA settled at all four points that cycled before. At 40 uA, however, U1's faster X loop needed a larger compensation than U2 and U3 can carry (next entry), so U1 now takes 30 uA (1.5 times), which settles the 1 mA pulse at all six points at -40 C on the drawn core (`signoff sim signoff/kaglif.toml overload --corner tt,slow,fast --at temp=-40 --at vdd=3.0,3.6`, commit 2646bb2).
+
+U1's range short of 0.5 V when cold
+   The u1_range testbench on the schematic gives U1 a 1 dB range of at least 0.54 V at 85 C, but 0.39 to 0.46 V on one side at -40 C (0.39 V at slow, -40 C, 3.6 V), and beyond the range X still steps to the NMOS clamp level at -40 C (ratio 1.32 at 3.0 V and 1.52 at 3.6 V at fast) (`signoff sim crossings/kaglif.toml u1_range --corner slow,fast --at temp=-40,85 --at vdd=3.0,3.6`, commit 2646bb2). At 40 uA it reached 0.44 V at worst. The 0.5 V asked of U1 at every point and a monotonic X beyond it are therefore not met when cold, and the full-scale limit against frequency stays listed.
+
+X-loop margin, X-port pole and bias step against the compensation
+   All three conveyors share one compensation, and three rows pull it apart: pm_x1 wants U1 slow, the X-port pole of the fitted conveyor (at least 80 MHz) and the peaking want U2 and U3 fast, and the corner's bias step wants little bias-dependent lag. Each line below is one variant, run by hand on the drawn core (pm_x1 at fast, -40 C, 3.6 V, ugf_x2 at slow, -40 C, 3.0 V, peak_db at fast, 85 C, 3.0 V with the final passives, shift_pct at tt):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - U1 input stage, compensation
+        - pm_x1
+        - ugf_x2
+        - peak_db
+        - shift_pct
+      * - 40 uA, 13 um, 24 um (the first drawn revision)
+        - 48.9 deg
+        -
+        -
+        -
+      * - 40 uA, 15 um, 18 um (sign-off run of commit 2e3f26e, passive Q 0.43)
+        - 63.1 deg
+        -
+        - 1.07 dB
+        - 1.86 %
+      * - 40 uA, 11 um, 24 um, and a second network (3.1 kOhm and a 12 um capacitor) for U1 alone, switched in by an NMOS on a comp port (sign-off run of commit f8d207b)
+        - 64.5 deg
+        - 106 MHz
+        - 0.28 dB
+        - 4.91 %
+      * - 40 uA, 15 um, 21 um
+        - 56.7 deg
+        - 88.9 MHz
+        - 0.71 dB
+        - 2.15 %
+      * - 30 uA, 13 um, 24 um
+        - 51.5 deg
+        - 103.9 MHz
+        - 0.46 dB
+        - 2.70 %
+      * - 30 uA, 14 um, 21 um (kept)
+        - 58.2 deg
+        - 91.7 MHz
+        - 0.59 dB
+        - 2.38 %
+
+   The switched network met pm_x1 and the peaking, but U1's slower loop moved the corner by 4.9 % for the 20 % bias step, against the 3 % row, and the model, fitted on U2's configuration, missed U1 by 4.6 %. With 40 uA and 15 um the fitted X-port pole fell to 76.3 MHz at slow and the model error reached 3.2 % at tt (`signoff sim signoff/kaglif.toml model --corner slow,tt,fast` on the variant). The design keeps U1 at 30 uA with 14 um and 21 um in every conveyor, whose X-port pole is 80.9 MHz at slow (the same run on commit 2646bb2). Decoupling capacitors on the output cascode gates vcn and vcp gave 2.7 degrees more on pm_x1 on the schematic but found no room in the drawn rows, and were left out.
+
+Passive Q and the corner
+   With the conveyors' lag the extracted filter had a Q of 0.84 to 1.0 from a passive 0.5. The passive Q and f0 were set together on the drawn core, because less damping lowers the slow end of the corner and a higher f0 raises the peaking. C1 and C2 of 2 and 13 units of 13.9 um gave 0.44 dB of peaking at fast, 85 C, 3.0 V, 2 and 14 units of 13.9 um 0.18 dB but a corner of 14.05 MHz at slow, 85 C, 3.0 V, and 2 and 14 units of 13.6 um 0.28 dB and 14.85 MHz (by hand, with the switched second network in U1). 2 and 14 units of 13.6 um were kept, a passive Q of 0.38.
+
+Output headroom for THD
+   THD was worst at slow, 85 C, 3.0 V, where U3's NMOS X and Z units leave saturation at the negative peak of X3. vref now adds a copy of the bias core current (10 uA into the 60 kOhm at vref) to 0.23 vdd, so VAG rises by about 0.1 V from 27 to 85 C and falls by about as much toward -40 C. On the schematic the NMOS half's worst margin there went from -0.170 to -0.037 V and THD from -44.1 to -46.5 dBc, which met the row at all twelve points on the schematic (doc/crossings.rst). On the drawn core it gave -45.2 to -45.9 dBc at five points (sign-off run of commit f8d207b). The NMOS Z- mirror cascodes were then moved from vcn to the folding cascodes' bias vcf, which gained 0.3 to 1.6 dB at every point by hand (-45.6 dBc at slow, -40 C, 3.6 V, the worst, and -46.4 dBc at slow, 85 C, 3.0 V). Moving the PMOS Z- mirror cascodes 0.26 V up as well gained 2 dB more hot but lost 1.3 dB cold (-43.9 dBc at slow, -40 C, 3.6 V), and wider input tails moved THD by less than 0.1 dB, so neither was kept. The input pairs' tails lose the same 0.1 V when hot (-0.099 V at slow, 85 C, 3.0 V). The headroom of both halves at the twelve points is in doc/crossings_headroom.rst (`make crossings`).
+
+Conveyor wiring
+   The conveyor was redrawn in five rows over channels of their own, from the output stage at the bottom to the input pairs at the top, with the bias on the left and the X-loop nodes on the right. The wiring of x and xs fell to 19 and 14 fF and that of sink_d and source_d from 85 to 35 and 37 fF, but the fold nodes, mirror, gn and gp stay at 26 to 44 fF. Extracting the pair row alone gives about 21 fF on each fold node, of which about 13 fF couples to the fingers' own source, tail and gate strips, so the 20 fF aim needs multi-finger devices with shared diffusion rather than shorter routes. Removing the extracted capacitance of one group of nets at a time from the drawn core (fast, -40 C, 3.6 V, with an 11 um compensation) raised pm_x1 by 4.5 degrees for the fold nodes, 2.8 for top_p and top_n, 2.1 for the tails and legs and 2 for the mirror, and lowered it by 2.7 degrees for gn and gp.
+
+Clamp fault back in the configuration
+   With the overload row met, the planted fault that removes the clamps on gn and gp is back in signoff/kaglif.toml. Without the clamps the drawn core cycles at tt, -40 C, 3.6 V (2950 mV of C2 swing, fault run of the sign-off on commit 2646bb2). The overload testbench now runs with a relative tolerance of 1e-3, because a cycling point took about 400 s at 1e-4 and 90 s at 1e-3 with the same swing (2950 against 2947 mV), and a settled point reads under 0.001 mV at either.
+
+Start-up step collapse on the drawn core
+   The start-up testbench stopped at fast, -40 C, 3.0 V on the 1 us ramp (timestep too small near 1.4 us, at node A), which left the startup row without a value and with it the start-up fault. A relative tolerance of 1e-3 and a larger gmin did not help. First-order gear integrates through it, settling in 0.87 us like the neighbouring points, so the testbench now runs with maxord=1.
+
+Bias fault of the model testbench
+   The planted fault that draws the ib1 mirror at half width no longer moves x_port_pole to a failing value. With the folding sinks now split between ib and it, the starved conveyor's DC and AC copy gains disagree and the model testbench stops at every corner, so the row gives no value. The fault stays in the configuration and is listed in signoff/pending. A second fault, the it2 mirror at half width, moves the fitted X-port pole to 58.5 MHz at slow and 71.2 MHz at tt (`signoff sim signoff/kaglif.toml model --corner slow,tt,fast` on a copy with the patch applied) and is caught.
 
 Filter
 ------

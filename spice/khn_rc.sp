@@ -12,7 +12,7 @@ xr4b x3 vag vss rppd w=2u l=31.3u b=0
 * integrating capacitors from one 0.28 pf unit
 xc1a c1 vag cap_cmim w=13.6u l=13.6u $ passive q 0.38 leaves room for the conveyors' excess phase
 xc1b c1 vag cap_cmim w=13.6u l=13.6u
-xc2a c2 vag cap_cmim w=13.6u l=13.6u $ seven times c1, passive f0 about 25 mhz
+xc2a c2 vag cap_cmim w=13.6u l=13.6u $ seven times c1, passive f0 26 mhz
 xc2b c2 vag cap_cmim w=13.6u l=13.6u
 xc2c c2 vag cap_cmim w=13.6u l=13.6u
 xc2d c2 vag cap_cmim w=13.6u l=13.6u

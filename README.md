@@ -77,13 +77,29 @@ Each range covers -40 and 85 C at 3.0 and 3.6 V, from `signoff sim signoff/kagli
 
 ## Layout
 
-layout/kaglif_core.tcl draws dvcc and khn_rc from the PDK's Magic device generators and assembles kaglif_core from three dvcc instances and khn_rc (layout/dvcc.tcl, layout/khn_rc.tcl, layout/assembly.tcl). `make layout` writes build/gds/, which is never committed. The input pairs and the X and Z output devices stand in common-centroid rows with dummies, R1 to R4 are interdigitated 4.1 kOhm units, C1 and C2 are built from one 0.47 pF unit, and CVAG lies under the VAG star. Signal tracks between the cells are shielded by vss tracks.
+layout/kaglif_core.tcl holds the drawing procedures and builds dvcc, khn_rc and kaglif_core from the PDK's Magic device generators (layout/dvcc.tcl, layout/khn_rc.tcl, layout/assembly.tcl). `make layout` writes build/gds/, which is never committed. The conveyor is drawn in five rows along its signal path, each over a channel of its own: the NMOS output stage with the PMOS Z- mirror at the bottom, then the PMOS output stage with the NMOS Z- mirror, the bias resistors with the class-AB control, the folding stage, and the bias devices with the tails and the input pairs at the top. The bias stands on the left and the X-loop nodes on the right, next to the ports. The input pairs, folding sinks, folding cascodes and mirror, X and Z units and Z- mirrors stand in common-centroid rows with dummies (dummy, ABBA ABBA, dummy). In khn_rc, C1 and C2 form one common-centroid array of 13.6 um units inside a ring of dummies, R1 to R4 are interdigitated 4.1 kOhm units, and CVAG lies under the VAG star. The three conveyors are stacked left of a bus of shielded tracks, with khn_rc beside U2, so each X and XS line runs about 30 um.
 
-| cell | area |
-|---|---|
-| dvcc | 52,390 um^2 |
-| khn_rc | 50,420 um^2 |
-| kaglif_core | 353,420 um^2 (about 1055 um by 334 um) |
+| cell | size | area |
+|---|---|---|
+| dvcc | 226.9 um by 169.9 um | 38,550 um^2 |
+| khn_rc | 105.8 um by 436.7 um | 46,190 um^2 |
+| kaglif_core | 370.8 um by 521.3 um | 193,270 um^2 |
+
+Wiring capacitance of the conveyor's high-impedance nets and X lines in the extracted cell (build/extracted/dvcc.spice of `signoff extract signoff/kaglif_core.toml dvcc`, every capacitor on the net, coupling included), against the single-row conveyor that came before:
+
+| net | single row | five rows |
+|---|---|---|
+| fold_n | 45.6 fF | 39.8 fF |
+| fold_p | 44.3 fF | 44.4 fF |
+| mirror | 29.1 fF | 25.7 fF |
+| gn | 40.7 fF | 34.1 fF |
+| gp | 53.0 fF | 36.4 fF |
+| sink_d | 85.5 fF | 34.7 fF |
+| source_d | 83.1 fF | 37.2 fF |
+| x | 22.6 fF | 19.0 fF |
+| xs | 52.5 fF | 14.4 fF |
+
+Only x and xs are under the 20 fF aimed at. About two thirds of what remains on the fold nodes couples to the fingers' own source, tail and gate strips within the device rows, because every finger is drawn as a device of its own (doc/failures.rst, Conveyor wiring).
 
 ![kaglif_core](doc/layout.png)
 
@@ -108,10 +124,10 @@ The loop uses three instances of one conveyor cell (U1 summer and HP, U2 BP inte
 |---|---|---|
 | kaglif | spice/kaglif.sp | top: kaglif_core, vag_buffer and bias |
 | kaglif_core | spice/kaglif_core.sp | U1 to U3 and khn_rc, the drawn core |
-| dvcc | spice/dvcc.sp | two PMOS pairs (Y1, XS) and (REF, Y2) at 60 uA a device with 320 Ohm rppd legs, folded cascode with degenerated sinks and mirror, cascode biases from replicas over fixed rppd drops, floating class-AB control, an X stage of two push-pull units with 2 kOhm rppd degeneration, Z+ copies (zp1, zp2) of one unit each, Z- through degenerated mirrors, and clamps on gn and gp far beyond full scale |
-| khn_rc | spice/khn_rc.sp | R1 (4.1 kOhm rppd), R2 to R4 (two 4.1 kOhm units each), C1 and C2 (2 and 8 units of 0.47 pF cap_cmim), CVAG (25 units of 1.2 pF) |
+| dvcc | spice/dvcc.sp | two PMOS pairs (Y1, XS) and (REF, Y2) with 320 Ohm rppd legs, whose tails and the matching share of the folding sinks follow the input-stage current at port it (60 uA a device at 20 uA, U1 at 30 uA for its input range), folded cascode with degenerated sinks and mirror, cascode biases from replicas over fixed rppd drops, floating class-AB control, an X stage of two push-pull units with 2 kOhm rppd degeneration, Z+ copies (zp1, zp2) of one unit each, Z- through degenerated mirrors, and clamps on gn and gp far beyond full scale |
+| khn_rc | spice/khn_rc.sp | R1 (4.1 kOhm rppd), R2 to R4 (two 4.1 kOhm units each), C1 and C2 (2 and 14 units of 0.28 pF cap_cmim in one array), CVAG (25 units of 1.2 pF) |
 | vag_buffer | spice/vag_buffer.sp | single-stage class-AB transconductor, output pole dominant on CVAG, 600 uA peak |
-| bias | spice/bias.sp | constant-gm beta multiplier on rppd with start-up, four 20 uA outputs and vref = 0.4 vdd |
+| bias | spice/bias.sp | constant-gm beta multiplier on rppd with start-up, four 20 uA outputs (ib1 to ib4), input-stage currents it1 (30 uA) and it2, it3 (20 uA), and vref = 0.23 vdd plus a copy of the core current into the divider, which rises about 0.1 V from 27 to 85 C |
 
 Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.05 kOhm, so the filter sees R/k = 4.1 kOhm in the transfer above and w0, Q and every node voltage are those of 4.1 kOhm with whole copies. The noise of R2 to R4 and of the output stage then reaches the outputs at half the power. The X loop is compensated by cap_cmim capacitors with an rppd zero on the two driver nodes gn and gp, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. Each conveyor draws 0.42 to 0.78 mA over the corners. Values that changed from the plan are recorded in doc/failures.rst:
 
@@ -119,8 +135,9 @@ Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.0
 |---|---|---|---|
 | R2 | 1.85 kOhm | 2.05 kOhm with Z copies at half the X current (4.1 kOhm seen by the filter) | all three X loops get the same load and bandwidth, Q is set by C1/C2, and the copies halve the noise of R2 to R4 |
 | R3, R4 | 4.1 kOhm | 2.05 kOhm, as R2 | the same current scaling |
-| C1, C2 | 3.0 pF each | 0.94 pF, 3.76 pF | passive f0 20.6 MHz and Q 0.5, which leaves room for the conveyors' excess phase |
-| VAG | 1.2 V | 0.4 vdd (1.2 to 1.44 V) | a divider of the bias block, so the PMOS pairs keep their headroom at 3.0 V |
+| C1, C2 | 3.0 pF each | 0.56 pF, 3.91 pF | passive f0 26 MHz and Q 0.38, set against the conveyors' excess phase on the drawn core |
+| VAG | 1.2 V | 0.23 vdd plus a share of the bias current (1.16 to 1.59 V) | rises with temperature, so the NMOS output half has room when hot and the PMOS pairs when cold |
+| U1 input stage | as U2 and U3 | 1.5 times the current, from its own bias port | the input range that settles the filter after an overload |
 
 The stability testbench builds the filter from the same cells as kaglif_core with a break source between each drive pin and its sense pin (x and xs of each conveyor, out and sense of vag_buffer), because the product netlist joins them at the resistor.
 
