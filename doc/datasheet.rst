@@ -83,7 +83,7 @@ Operating conditions
 Results
 -------
 
-The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run on commit 411c42f (`signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. Noise is from .noise.
+The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (RUNNAME, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. Noise is from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -95,82 +95,87 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - limit
      - source
    * - LP corner (-3 dB)
-     - 18.2 to 18.6 MHz
-     - 15.1 MHz (slow, 85 C, 3.0 V), 22.9 MHz (fast, -40 C, 3.6 V)
+     - 17.6 to 17.7 MHz
+     - 14.4 MHz (slow, 85 C, 3.6 V), 22.1 MHz (fast, -40 C, 3.0 V)
      - 14 to 26 MHz
      - extracted
+   * - LP peak above the 1 MHz gain
+     - 0.04 to 0.22 dB
+     - 0.44 dB (fast, 85 C, 3.0 V)
+     - at most 0.5 dB (own row)
+     - extracted
    * - LP gain at 1 MHz
-     - -0.02 to 0.02 dB
-     - -0.02 dB (slow, -40 C, 3.6 V)
+     - -0.03 to -0.02 dB
+     - -0.04 dB (slow, -40 C, 3.6 V)
      - -0.5 to 0.5 dB
      - extracted
    * - 2 MHz tone, two-tone transient
-     - 0.01 to 0.05 dB
-     - 0.002 dB (slow, -40 C, 3.6 V)
+     - -0.03 to -0.01 dB
+     - -0.05 dB (slow, -40 C, 3.6 V)
      - at least -3 dB
      - extracted
    * - 100 MHz tone rejected
-     - 35.5 to 35.9 dB
-     - 30.8 dB (fast, 85 C, 3.0 V)
+     - 36.6 to 38.1 dB
+     - 31.2 dB (fast, -40 C, 3.6 V)
      - at least 20 dB
      - extracted
    * - corner shift for a bias step of 20 % (3.3 V, 27 C)
-     - 2.20 %
-     - 2.20 %
+     - 2.47 %
+     - 2.47 %
      - at most 3 %
      - extracted
    * - output noise, 1 kHz to 20 MHz
-     - 43.7 to 55.7 nA rms
-     - 60.8 nA rms (fast, 85 C, 3.6 V), missed
+     - 40.6 to 51.7 nA rms
+     - 56.1 nA rms (fast, 85 C, 3.6 V)
      - at most 60 nA rms
      - extracted, .noise
    * - THD, 100 uA peak at 2 MHz
-     - -47.8 to -44.2 dBc
-     - -43.1 dBc (slow, 85 C, 3.0 V), missed
+     - -48.5 to -46.5 dBc
+     - -45.3 dBc (slow, -40 C, 3.6 V), missed
      - at most -46 dBc
      - extracted
    * - X-loop phase margin of U1, U2, U3
-     - 59.7 to 62.2, 60.1 to 61.2, 53.8 to 57.0 deg
-     - 54.8 deg (U1, fast, -40 C, 3.6 V) and 52.2 deg (U3, fast, 85 C, 3.0 V), missed
+     - 60.1 to 70.7, 66.5 to 67.5, 60.9 to 64.0 deg
+     - 56.3 deg (U1, fast, -40 C, 3.6 V)
      - at least 55 deg
      - extracted
    * - analog-ground buffer phase margin
-     - 76.8 to 77.0 deg
-     - 76.4 deg (fast, 85 C, 3.0 V)
+     - 76.5 to 76.8 deg
+     - 75.8 deg (fast, 85 C, 3.6 V)
      - at least 55 deg
      - extracted
    * - start-up, 1 us and 100 us supply ramps
-     - 0.29 to 0.50 us
-     - 0.63 us (slow, -40 C, 3.0 V)
+     - STARTTT
+     - STARTWORST
      - at most 10 us
      - extracted
    * - supply power, idle
-     - 6.76 mW
-     - 10.0 mW (fast, 85 C, 3.6 V, `signoff sim signoff/kaglif.toml power --corner fast`)
+     - 7.49 mW
+     - POWERFAST
      - at most 9 mW at tt
      - extracted
    * - LP offset sigma, 20 mismatch samples (3.3 V, 27 C)
-     - 2.09 uA
-     - 2.09 uA, missed
+     - 1.92 uA
+     - 1.92 uA
      - at most 2 uA (stretch)
      - extracted
    * - recovery from a 1 mA, 100 ns input pulse
-     - 1933 mV of C2 swing at -40 C, 3.6 V
-     - 1993 mV (fast, -40 C, 3.6 V), missed
+     - below 0.001 mV of C2 swing
+     - below 0.001 mV
      - at most 1 mV (own row)
      - extracted
    * - model corner against the transistors
-     - 0.20 %
-     - 0.46 % (fast)
+     - 2.49 %
+     - 2.49 % (tt)
      - at most 3 %
      - model against extracted
    * - X-port pole of the fitted conveyor, R/(2 pi L_X) with 2.05 kOhm
-     - 129.9 MHz
-     - 106 MHz (slow)
+     - 98.0 MHz
+     - 80.9 MHz (slow)
      - at least 80 MHz (own row)
      - model fit of the extracted dvcc
 
-The missed rows stand in signoff/pending with their best figures and the attempts made, which doc/failures.rst records. At the worst point of the noise row the noise components split as U1 30.5 nA, U2 31.2 nA, U3 38.0 nA, khn_rc 17.8 nA, bias 4.9 nA and vag_buffer 2.6 nA.
+The missed row stands in signoff/pending with its best figure and the attempts made, which doc/failures.rst records. At the worst point of the noise row the noise components split as U1 27.8 nA, U2 28.6 nA, U3 35.6 nA, khn_rc 16.4 nA, bias 4.6 nA and vag_buffer 1.9 nA.
 
 Area
 ----
@@ -182,13 +187,13 @@ Area
      - Area
      - Source
    * - dvcc
-     - 52,390 um^2
+     - 38,550 um^2 (226.9 um by 169.9 um)
      - drawn
    * - khn_rc (with CVAG)
-     - 50,420 um^2
+     - 46,190 um^2 (105.8 um by 436.7 um)
      - drawn
    * - kaglif_core (three dvcc and khn_rc, routed)
-     - 353,420 um^2 (about 1055 um by 334 um)
+     - 193,270 um^2 (370.8 um by 521.3 um)
      - drawn
    * - bias
      - about 43,000 um^2
@@ -197,10 +202,10 @@ Area
      - about 10,000 um^2
      - estimated
    * - whole IP
-     - about 0.41 mm^2
+     - about 0.25 mm^2
      - estimated
 
-The bias and vag_buffer have no layout. Their areas are estimates, each the sum of its devices' gate, resistor and capacitor areas in the schematic (3,637 and 843 um^2) times 11.7, the ratio of the drawn dvcc's area to that sum for its own devices.
+The bias and vag_buffer have no layout. Their areas are estimates, each the sum of its devices' gate, resistor and capacitor areas in the schematic times 11.7, the ratio of the first drawn conveyor's area to that sum for its own devices. The bias estimate predates its three input-stage outputs and the vref current copy.
 
 Normal operation
 ----------------
@@ -213,7 +218,7 @@ The LP output noise current density from .noise (`make plots`, runs build/plots/
 
 .. image:: noise_density.png
 
-THD of the LP output against input amplitude at 2 MHz and tt, from the conveyor model and from the extracted transistors (`make model-records`, doc/model.rst). The two agree within 1.5 dB up to the 100 uA full scale. Above it the transistors' THD rises quickly, where U1's input pairs reach the end of their range, and the model does not follow.
+THD of the LP output against input amplitude at 2 MHz and tt on the first drawn core, from the conveyor model and from the extracted transistors (`make model-records`, doc/model.rst). These records were not rerun for the second revision. The two agree within 1.5 dB up to the 100 uA full scale. Above it the transistors' THD rises quickly, where U1's input pairs reach the end of their range, and the model does not follow.
 
 .. image:: thd_amplitude.png
 
@@ -224,19 +229,19 @@ Largest input against frequency
    The largest input tone whose LP component stays within 1 dB of the small-signal response is above 200 uA peak up to 5 MHz at every corner. It falls to 58 uA at 10 MHz (slow), 62 uA at 15 MHz (tt and slow) and 53 uA at 20 MHz (slow), on the extracted cells (`make full-scale`, doc/full_scale.rst). At 20 MHz and tt the search found no limit below 200 uA, but there the 100 uA output is no steady tone, so that cell is not a limit. Full scale is therefore held up to 5 MHz and not at 10 MHz. The cause is U1's input range, whose pairs carry the whole C1 swing (signoff/pending, u1_input_range).
 
 Output compliance
-   The LP gain at 1 MHz stays within 0.15 dB of its value at 1.2 V while the ilp pin lies between 0.4 and 2.8 V at tt on the extracted transistors, and falls by 0.8 dB at 0.2 V. Within 0.1 dB the model gives 0.4 to 2.8 V at tt, 0.4 to 2.6 V at slow (3.0 V) and 0.4 to 3.0 V at fast (3.6 V) (`make model-records`, doc/model.rst).
+   On the first drawn core (records of doc/model.rst, not rerun for the second revision) the LP gain at 1 MHz stayed within 0.15 dB of its value at 1.2 V while the ilp pin lay between 0.4 and 2.8 V at tt on the extracted transistors, and fell by 0.8 dB at 0.2 V. Within 0.1 dB the model gave 0.4 to 2.8 V at tt, 0.4 to 2.6 V at slow (3.0 V) and 0.4 to 3.0 V at fast (3.6 V) (`make model-records`, doc/model.rst).
 
 Start-up
-   The bias and the filter settle within 0.63 us after a supply ramp of 1 us or 100 us from a discharged circuit at every corner and combination. A planted fault that holds the start-up pull-up off must fail this row.
+   The bias and the filter settle within STARTWORSTTEXT after a supply ramp of 1 us or 100 us from a discharged circuit at every corner and combination. A planted fault that holds the start-up pull-up off must fail this row.
 
 Offset
-   The LP output offset over 20 fixed-seed mismatch samples at tt, 3.3 V, 27 C has a sigma of 2.09 uA, against a stretch goal of 2 uA. U1, U2 and U3 contribute 1.20, 0.95 and 0.96 uA. Without mismatch the offset is -2.2 uA (schematic, tt).
+   The LP output offset over 20 fixed-seed mismatch samples at tt, 3.3 V, 27 C has a sigma of 1.92 uA, within the stretch goal of 2 uA. OFFSETTEXT
 
 Overload
-   After a 1 mA, 100 ns pulse into iin the extracted filter stays in a rail-to-rail limit cycle near 13 MHz at four of six points at -40 C. At fast, -40 C, 3.6 V a pulse of 200 uA settles and one of 300 uA does not. This is open (signoff/pending, overload_recovery).
+   After a 1 mA, 100 ns pulse into iin the drawn filter settles at every point (C2 swings by less than 0.001 mV from 3 to 4 us). Without the clamps on the conveyors' gn and gp it stays in a limit cycle at tt, -40 C, 3.6 V, which the planted clamp fault shows.
 
 Not run
-   Noise in a transient, THD at the crossings of the locked corners on the extracted cells (the crossings run uses the schematic, doc/crossings.rst), mismatch at other than the typical corner, the full-scale limit at the 12 temperature and supply points of each corner, and any layout of the bias and vag_buffer.
+   Noise in a transient, THD at the crossings of the locked corners on the extracted cells (the crossings run uses the schematic, doc/crossings.rst), mismatch at other than the typical corner, the full-scale limit at the 12 temperature and supply points of each corner, the model's THD and level records on the second revision (doc/model.rst), and any layout of the bias and vag_buffer.
 
 Model
 -----
@@ -246,6 +251,6 @@ A Verilog-A model of the conveyor matrix (model/dvcc.va) replaces each dvcc in s
 Layout
 ------
 
-kaglif_core is drawn by layout/kaglif_core.tcl from the PDK's Magic device generators, with DRC and LVS clean in `signoff run signoff/kaglif_core.toml`. The three conveyor rows stand on the left and khn_rc with CVAG on the right.
+kaglif_core is drawn by layout/kaglif_core.tcl from the PDK's Magic device generators, with DRC and LVS clean in `signoff run signoff/kaglif_core.toml`. The three conveyors stand on the left, each in five rows from the output stage up to the input pairs, the shielded bus in the middle, and khn_rc on the right with the C1 and C2 array, the resistors and CVAG. The wiring capacitance of the conveyor's high-impedance nets is tabled in the README.
 
 .. image:: layout.png

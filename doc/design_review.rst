@@ -50,7 +50,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - D7
      - With input pairs in weak inversion the X-loop bandwidth scales with current and a 20 % bias step moves the corner 2.6 to 4 %.
      - serious
-     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.20 % on the extracted cells.
+     - Input pairs in moderate inversion, all three X loops on equal 4.1 kOhm resistors so the summer is no slower than the integrators, a compensation zero, and X and Z devices held in saturation at full scale. The row is met at 2.47 % on the extracted cells of the second revision.
      - corner_bias_step row
    * - D8
      - U1's pairs carry all of V(C1) as a differential voltage, 0.29 to 0.39 V at f0, where an undegenerated pair steers fully at 0.14 V.
@@ -137,3 +137,58 @@ The plan was reviewed once before design work, by reviewers who had no part in i
      - moderate
      - The budget and the ranking use the noise components, which add up to the circuit total. The README's per-resistor figures are restated from the components.
      - noise testbench, budget in doc/failures.rst
+   * - R16
+     - Q is 0.84 to 1.0 (LP peaking 0.38 to 1.31 dB at the twelve points) from a passive Q of 0.5, because the conveyors' lag and the node-A pole cancel 40 to 50 % of the passive damping.
+     - serious
+     - An excess-phase budget on the fitted model (doc/damping_runs.rst) puts the cancelled share in U2's and U3's X ports, U3's Z- mirror pole, the node-A pole and the C1 node capacitance, and almost none in U1. The passive Q and f0 were set together on the drawn core, with C1 and C2 of 2 and 14 units of 13.6 um (passive Q 0.38). The peaking is held by its own row at 0.5 dB, and the 0.3 dB aimed for is reached only with a compensation that misses the bias-step row (doc/failures.rst). Peaking is at most 0.44 dB (fast, 85 C, 3.0 V) and the corner 14.4 to 22.1 MHz.
+     - the peaking row and the corner row of `signoff run signoff/kaglif.toml`
+   * - R17
+     - A 1 mA, 100 ns pulse left a rail-to-rail limit cycle at four of twelve points, all at -40 C, likely because U1's pairs saturate and the damping's describing gain falls below the cancelled share.
+     - serious
+     - The deciding runs on the extracted netlist refute the describing-function mechanism as stated: the failing pulse does not scale with U1's range, and the test predicts eight cycles where four occur (doc/damping_runs.rst). The trigger is C2 winding up at U3's output limit, and the cycle holds or not by U1's input stage. U1's input stage now runs at 1.5 times the current from a bias port of its own, and the filter settles at every point. The clamp fault is back in the configuration.
+     - overload_recovery at every point and the fault tests/faults/output_clamps_removed.patch
+   * - R18
+     - A 100 uA tone at 20 MHz leaves the small-signal response, because C1 needs 0.41 V at f0 and U1's pairs give about 0.3 V at slow, -40 C.
+     - serious
+     - U1's input stage at 1.5 times the current. Its 1 dB range on the schematic is 0.54 V or more at 85 C but 0.39 to 0.46 V on one side at -40 C, where X still steps to the clamp level. The full-scale limit at 20 MHz is stated in doc/full_scale.rst and stays listed (u1_input_range).
+     - doc/full_scale.rst at every corner, the u1_range testbench of crossings/kaglif.toml
+   * - R19
+     - THD -43.1 dBc at slow, 85 C, 3.0 V, where the NMOS X and Z units leave saturation at X3's negative peak.
+     - serious
+     - VAG rises with temperature by a copy of the bias core current into the vref divider (about 0.1 V from 27 to 85 C), which met -46 dBc at all twelve points on the schematic, and the NMOS Z- mirror cascodes moved to the folding cascodes' bias. On the drawn core the worst point is -45.3 dBc (slow, -40 C, 3.6 V), and the row stays listed with its attempts.
+     - thd row, headroom table of doc/crossings_headroom.rst
+   * - R20
+     - The conveyor was drawn as one 734 by 71 um row over a track channel, with 29 to 85 fF on its high-impedance nets, and the filter lost 7 degrees of X-loop margin against the schematic.
+     - serious
+     - The conveyor is drawn in five rows along its signal path (227 by 171 um). x and xs carry 19 and 14 fF, sink_d and source_d 35 and 37 fF, and the fold nodes, mirror, gn and gp 26 to 44 fF, most of it within the fingers. pm_x1 to pm_x3 are at least 56.3, 64.9 and 59.5 degrees on the drawn core.
+     - pm_x1 to pm_x3 rows, the wiring table of the README
+   * - R21
+     - C1 and C2 sat in separate groups, while Q follows their ratio.
+     - minor
+     - C1 and C2 are one common-centroid array of 13.6 um units with a ring of dummies.
+     - sample_corner_mhz of the offset testbench over its 20 mismatch samples (CORNERSIGMA)
+   * - P1
+     - Cutting the lag lowers the slow end of the corner, and a passive Q near 0.707 pushes the fast end past 26 MHz.
+     - serious
+     - The passive Q went down to 0.38 instead, with the passive f0 raised to about 25 MHz.
+     - corner row at both ends (14.4 and 22.1 MHz)
+   * - P2
+     - A deciding run on the schematic at fast, -40 C, 3.6 V decides nothing, since the schematic settles there, and widening the legs also changes the lag.
+     - serious
+     - Every deciding run was made on the extracted netlist, and U1 was widened at constant transconductance with the legs lengthened to hold 244 uS a side.
+     - doc/damping_runs.rst
+   * - P3
+     - A bound on C1 inside today's range caps a 20 MHz tone near 53 uA, and no range covers C1's rail-to-rail swing in the overload.
+     - serious
+     - No bound on C1 was added. The range comes from U1's current.
+     - overload_recovery, doc/full_scale.rst
+   * - P4
+     - The node-A pole alone takes about 9 degrees at f0, so the lag cannot be cut far enough for a passive Q near 0.707.
+     - serious
+     - The budget gives the node-A pole 0.13 of the passive damping at every corner, and the passive Q was lowered openly to 0.38.
+     - excess-phase budget of doc/damping_runs.rst, peaking row
+   * - P5
+     - Lowering R4/k for THD raises the noise to about 69 nA and halves U3's X-loop gain.
+     - serious
+     - R4/k stays 4.1 kOhm, and VAG follows the temperature instead.
+     - noise row (at most 56.1 nA) and thd row

@@ -20,7 +20,7 @@ For the long records the model also holds the large-signal terms that set distor
 - The Z copies have a cubic curvature (k2, k3), which is small.
 - Each Z+ output falls to half its gain as the half of its class-AB copy that faces a rail leaves saturation, v_sat_n above vss and v_sat_p below vdd, with a knee v_knee.
 
-The input range of U1's pairs is not in the model. The transistors leave the small-signal response at large C1 swings (100 uA at 20 MHz, doc/full_scale.rst), and their THD at 2 MHz falls apart above full scale (150 and 200 uA), where the model's does not.
+One set of parameters serves all three conveyors. It is fitted on a conveyor whose input stage runs at the 20 uA of U2 and U3, so U1, whose input stage runs at 30 uA, is modelled with the smaller input transconductance of U2 and U3, and the model_corner row carries that error. The bias port of the input stage (it) is a resistor in the model, like ib. The input range of U1's pairs is not in the model. The transistors leave the small-signal response at large C1 swings (100 uA at 20 MHz, doc/full_scale.rst), and their THD at 2 MHz falls apart above full scale (150 and 200 uA), where the model's does not.
 
 Characterisation
 ----------------
@@ -38,7 +38,7 @@ The testbench then runs the filter's ac testbench three times with the same khn_
 Results
 -------
 
-The static model puts the corner 25 % low at every corner, which is the case that the design review foresaw (D2). The fitted model is within 0.5 % at all three corners.
+The static model puts the corner 25 % low at every corner, which is the case that the design review foresaw (D2). On the first drawn core the fitted model was within 0.5 % at all three corners. On the second revision it is within 2.0 to 2.5 % (RUNNAME), most of it from U1's input stage, which the shared fit does not describe.
 
 The fitted model's LP response lies on the transistors' up to about 60 MHz, peaking included (1.2 dB for the model and 1.3 dB for the transistors near 13 MHz at fast). Above 80 MHz it falls faster, because it lacks the coupling through U3's Z- cascodes that sets the transistors' LP floor (design review R9): -58 against -43 dB at 200 MHz at fast (model testbench, `signoff sim signoff/kaglif.toml model --corner fast`, lp_model.dat and lp_transistor.dat of its run folder).
 
@@ -46,6 +46,6 @@ The model's THD agrees with the extracted transistors at tt to within 1.5 dB at 
 
 The LP gain at 1 MHz holds within 0.15 dB from 0.4 V to 2.8 V of the ILP pin at tt on the transistors, and within 0.1 dB in the model, whose edges lie within 0.4 dB of the transistors' at 0.2 V. The corners of the level sweep do not move, because each is taken 3 dB under the gain at the same level.
 
-The tables below are written by `make model-records` (tools/model_records.tcl, about 15 minutes on 4 cores). It takes each corner's fitted model from a run of the model testbench, runs the THD sweep over amplitude and frequency and the level sweep of the ILP pin with model conveyors, and reruns some points with the extracted transistors at tt. THD is taken over the last four periods of a run with at least 2 us of settling, with tools/thd.tcl. A failed run is listed under the tables.
+The THD and level records in this section and the tables below were made on the first drawn core (before the second revision of the conveyor and the core) and were not rerun for it. The tables below are written by `make model-records` (tools/model_records.tcl, about 15 minutes on 4 cores). It takes each corner's fitted model from a run of the model testbench, runs the THD sweep over amplitude and frequency and the level sweep of the ILP pin with model conveyors, and reruns some points with the extracted transistors at tt. THD is taken over the last four periods of a run with at least 2 us of settling, with tools/thd.tcl. A failed run is listed under the tables.
 
 .. include:: model_records_table.rst

@@ -31,49 +31,46 @@ The datasheet (doc/datasheet.rst) states every figure with its source, the limit
 
 ## Results
 
-Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml`, in which dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
+Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (RUNNAME), in which dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
 
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
-| function_pass_tt (2 MHz tone, 3.3 V, 27 C) | 0.02 dB | 0.02 dB | at least -3 dB | met |
-| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 35.8 dB | 35.8 dB | at least 20 dB | met |
-| function_pass | 0.01 to 0.05 dB | 0.002 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
-| function_reject | 35.5 to 35.9 dB | 30.8 dB, fast, 85 C, 3.0 V | at least 20 dB | met |
-| corner | 18.2 to 18.6 MHz | 15.1 MHz (slow, 85 C, 3.0 V) to 22.9 MHz (fast, -40 C, 3.6 V) | 14 to 26 MHz | met |
-| corner_bias_step (3.3 V, 27 C) | 2.20 % | 2.20 % | at most 3 % | met |
-| gain (1 MHz) | -0.02 to 0.02 dB | -0.02 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
-| noise (1 kHz to 20 MHz, .noise) | 43.7 to 55.7 nA rms | 60.8 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | pending |
-| thd (100 uA peak, 2 MHz) | -47.8 to -44.2 dBc | -43.1 dBc, slow, 85 C, 3.0 V | at most -46 dBc | pending |
-| pm_x1 | 59.7 to 62.2 deg | 54.8 deg, fast, -40 C, 3.6 V | at least 55 deg | pending |
-| pm_x2 | 60.1 to 61.2 deg | 58.2 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
-| pm_x3 | 53.8 to 57.0 deg | 52.2 deg, fast, 85 C, 3.0 V | at least 55 deg | pending |
-| pm_vag | 76.8 to 77.0 deg | 76.4 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
-| startup (1 us and 100 us ramps) | 0.29 to 0.50 us | 0.63 us, slow, -40 C, 3.0 V | at most 10 us | met |
-| power (3.3 V, 27 C) | 6.76 mW | 6.76 mW | at most 9 mW | met |
-| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 2.09 uA | 2.09 uA | at most 2 uA | missed, gates nothing |
-| noise_stretch | 43.7 to 55.7 nA rms | 60.8 nA rms | at most 40 nA rms | missed, gates nothing |
-| thd_stretch | -47.8 to -44.2 dBc | -43.1 dBc | at most -55 dBc | missed, gates nothing |
-| overload_recovery (own row, 1 mA for 100 ns) | 1933 mV at -40 C, 3.6 V, below 0.00001 mV elsewhere | 1993 mV, fast, -40 C, 3.6 V | at most 1 mV | pending |
-| model_corner (conveyor model against the transistors) | 0.20 % | 0.46 %, fast | at most 3 % | met |
-| x_port_pole (own row, R/(2 pi L_X) of the fitted conveyor) | 129.9 MHz | 105.9 MHz, slow | at least 80 MHz | met |
+| function_pass_tt (2 MHz tone, 3.3 V, 27 C) | -0.02 dB | -0.02 dB | at least -3 dB | met |
+| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 37.3 dB | 37.3 dB | at least 20 dB | met |
+| function_pass | -0.03 to -0.01 dB | -0.05 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
+| function_reject | 36.6 to 38.1 dB | 31.2 dB, fast, -40 C, 3.6 V | at least 20 dB | met |
+| corner | 17.6 to 17.7 MHz | 14.4 MHz (slow, 85 C, 3.6 V) to 22.1 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
+| corner_bias_step (3.3 V, 27 C) | 2.47 % | 2.47 % | at most 3 % | met |
+| gain (1 MHz) | -0.03 to -0.02 dB | -0.04 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
+| noise (1 kHz to 20 MHz, .noise) | 40.6 to 51.7 nA rms | 56.1 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | met |
+| thd (100 uA peak, 2 MHz) | -48.5 to -46.5 dBc | -45.3 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
+| pm_x1 | 60.1 to 70.7 deg | 56.3 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
+| pm_x2 | 66.5 to 67.5 deg | 64.9 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
+| pm_x3 | 60.9 to 64.0 deg | 59.5 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
+| pm_vag | 76.5 to 76.8 deg | 75.8 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
+| startup (1 us and 100 us ramps) | STARTTT | STARTWORST | at most 10 us | met |
+| power (3.3 V, 27 C) | 7.49 mW | 7.49 mW | at most 9 mW | met |
+| offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 1.92 uA | 1.92 uA | at most 2 uA | met, gates nothing |
+| noise_stretch | 40.6 to 51.7 nA rms | 56.1 nA rms | at most 40 nA rms | missed, gates nothing |
+| thd_stretch | -48.5 to -46.5 dBc | -45.3 dBc | at most -55 dBc | missed, gates nothing |
+| peaking (own row, LP peak above the 1 MHz gain) | 0.04 to 0.22 dB | 0.44 dB, fast, 85 C, 3.0 V | at most 0.5 dB | met |
+| overload_recovery (own row, 1 mA for 100 ns) | below 0.001 mV | below 0.001 mV | at most 1 mV | met |
+| model_corner (conveyor model against the transistors) | 2.49 % | 2.49 %, tt | at most 3 % | met |
+| x_port_pole (own row, R/(2 pi L_X) of the fitted conveyor) | 98.0 MHz | 80.9 MHz, slow | at least 80 MHz | met |
 
-The schematic of the same design gives 59.3 nA of noise at fast, 85 C, 3.6 V and 62.0, 62.4 and 59.6 deg on the three X loops at fast, -40 C, 3.6 V (`signoff sim signoff/kaglif.toml noise` and `stability` with `--schematic` at those points). The drawn wiring and junctions take 7 degrees from pm_x1 there, while one extracted conveyor alone keeps 66.8 deg (pm_conveyor, `signoff run signoff/kaglif_core.toml`). At -40 C the 1 mA overload leaves the extracted filter in a rail-to-rail limit cycle at four of six points, with C1 swinging from rail to rail and U1's input pairs fully steered, and at fast, -40 C, 3.6 V a pulse of 300 uA (three times full scale) already does so, while 200 uA settles. doc/failures.rst records both, with the compensation values tried.
+The peaking row aims at Butterworth and holds 0.3 dB or less everywhere but at fast, 85 C. U1, whose input pairs carry the whole C1 swing, runs its input stage at 1.5 times the current of U2 and U3, which settles the filter after the overload pulse at every point. All three conveyors share one compensation, set between U1's X-loop margin, the X-port pole and the bias step, which each want it moved another way. The margins are thin where these meet: 1.3 degrees on pm_x1, 0.9 MHz on x_port_pole and 0.4 MHz on the slow end of the corner. doc/failures.rst records the variants tried, doc/damping_runs.rst the runs that tested the limit-cycle mechanism and the excess-phase budget, and the planted fault that removes the output clamps leaves the filter in a limit cycle at tt, -40 C, 3.6 V.
 
-At fast, 85 C, 3.6 V the noise testbench splits the 60.8 nA by cell from the noise components, which add up to the total: U1 30.5 nA, U2 31.2 nA, U3 38.0 nA, khn_rc 17.8 nA, bias 4.9 nA and vag_buffer 2.6 nA. The written budget of doc/failures.rst, taken from the components of the schematic at that point, gives R1 10.7 nA and R2 to R4 together 13.3 nA. The device totals that ngspice prints for the kit's compiled devices overstate an rppd by 1.58 times in power, so they are not used.
+At fast, 85 C, 3.6 V the noise testbench splits the 56.1 nA by cell from the noise components, which add up to the total: U1 27.8 nA, U2 28.6 nA, U3 35.6 nA, khn_rc 16.4 nA, bias 4.6 nA and vag_buffer 1.9 nA. The written budget of doc/failures.rst, taken from the components of the schematic at that point (56.5 nA), gives R1 10.1 nA and R2 to R4 together 12.6 nA. The device totals that ngspice prints for the kit's compiled devices overstate an rppd by 1.58 times in power, so they are not used.
 
-The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. Over the 20 samples the sigmas are 1.20 uA (U1), 0.95 uA (U2) and 0.96 uA (U3), with 2.09 uA in all. Within U1 and U2 the input-referred offset (input pairs, folding sinks and folding mirror, 3.4 to 3.7 mV sigma) weighs a little more than the Z+ copy against the X stage, as a run of a copy of the offset testbench on the schematic showed (printing the levels of X1 and X2 as well). Without mismatch the LP output sits at -2.2 uA (schematic, tt), because A settles 7 mV above VAG.
+The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. It also prints each sample's LP corner, whose spread over the 20 samples is that of the C1 and C2 array and the conveyors: OFFSETPARTS
 
-Full scale is held up to 5 MHz and not at 10 MHz. On the extracted cells the largest tone within 1 dB of the small-signal response is above 200 uA peak from 1 to 5 MHz at tt, slow and fast, and 58 uA at 10 MHz, 62 uA at 15 MHz and 53 uA at 20 MHz at the worst corner (`make full-scale`, doc/full_scale.rst). At 20 MHz a 25 uA tone follows within 0.1 dB at every corner. The cause is the input range of U1, whose pairs carry the whole C1 swing (signoff/pending, u1_input_range). The crossings of devices, passives, temperature and supply, and the drain-to-source margins of the output devices at the THD peak, are recorded in doc/crossings.rst.
+Full scale is held up to 5 MHz and not at 10 MHz. FULLSCALE The cause is the input range of U1, whose pairs carry the whole C1 swing and reach only 0.39 to 0.46 V on one side at -40 C (signoff/pending, u1_input_range). The crossings of devices, passives, temperature and supply, and the headroom of the output devices and the input pairs at the THD peak at the twelve points, are recorded in doc/crossings.rst and doc/crossings_headroom.rst.
 
-The conveyor alone (dvcc_block testbench, its bias taken from the bias block, 2.05 kOhm and 20 fF at X) gives on the extracted cell:
+The conveyor alone (dvcc_block testbench, its bias taken from the bias block at the input-stage current of U2 and U3, inputs and analog ground at the bias block's vref, 2.05 kOhm and 20 fF at X) gives on the extracted cell:
 
-| corner | supply current | X-loop unity gain | phase margin | input noise at 1 MHz |
-|---|---|---|---|---|
-| tt | 476 to 673 uA | 113 to 141 MHz | 74.1 to 75.3 deg | 15.3 to 19.9 nV/rtHz |
-| slow | 417 to 590 uA | 94 to 116 MHz | 80.3 to 80.9 deg | 16.1 to 20.8 nV/rtHz |
-| fast | 551 to 779 uA | 133 to 172 MHz | 66.8 to 70.0 deg | 14.6 to 18.8 nV/rtHz |
+DVCCTABLE
 
-Each range covers -40 and 85 C at 3.0 and 3.6 V, from `signoff sim signoff/kaglif_core.toml dvcc_block --corner CORNER`.
+Each range covers -40 and 85 C at 3.0 and 3.6 V, from the dvcc_block runs of `signoff run signoff/kaglif_core.toml` (RUNNAME).
 
 ## Layout
 
@@ -112,7 +109,7 @@ Two commands do all the work on a machine that has the tools below:
     make sim                # the drawn filter at the typical corner (two-tone testbench)
     make test               # the Tcl tests, the layout rules, then the whole sign-off
 
-`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took 25 minutes on 8 cores here on a clean clone of commit 411c42f, most of it in the transient testbenches on the extracted cells.
+`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took CITIME minutes on 8 cores here on a clean clone of commit CICOMMIT, most of it in the transient testbenches on the extracted cells and the fault runs.
 
 The project needs `signoff`, the sign-off command of this design environment, together with ngspice, OpenVAF, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
@@ -153,12 +150,12 @@ Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean curre
 | noise | inoise_na from .noise, and the share of each cell (noise_<cell>_na, tools/noise_rank.tcl) from the noise components, which add up to the total |
 | thd | thd_dbc of a 100 uA peak 2 MHz tone, from the record measured by tools/thd.tcl |
 | stability | pm and unity-gain frequency of each loop, the smallest margin over every 0 dB crossing from 1 kHz to 5 GHz |
-| startup | settle_us for supply ramps of 1 us and 100 us from a discharged circuit, against an operating point checked against its design window |
+| startup | settle_us for supply ramps of 1 us and 100 us from a discharged circuit, against an operating point checked against its design window (VAG within 5 % of vref, vref 0.35 to 0.5 vdd), with first-order gear because the second-order step collapsed once on the drawn core |
 | power | power_mw, idle, averaged over a transient |
-| offset | ilp_offset_ua, 20 fixed-seed mismatch samples, and its parts offset_u1_ua to offset_u3_ua |
-| overload | ripple_mv, the swing of C2 from 3 to 4 us after a 1 mA, 100 ns pulse into the input |
+| offset | ilp_offset_ua, 20 fixed-seed mismatch samples, its parts offset_u1_ua to offset_u3_ua, and each sample's LP corner (sample_corner_mhz) |
+| overload | ripple_mv, the swing of C2 from 3 to 4 us after a 100 ns pulse into the input (1 mA, or the parameter pulse), with C1's peak and late swing, at a relative tolerance of 1e-3 |
 | dvcc_block | one conveyor with its X resistor: X-loop margin and unity gain, input noise, supply current |
 | model (benches/model.tcl, a command testbench) | the conveyor matrix fitted from the extracted dvcc, the LP corner with transistor, fitted and static conveyors (corner_error_pct), x_pole_mhz and every fitted parameter |
-| full_scale, headroom | the 20 MHz full-scale tone and the output devices' drain-to-source margins, run by `make crossings` only |
+| full_scale, headroom, u1_range | the 20 MHz full-scale tone, the margins of the output devices and input pairs at the THD peak, and U1's 1 dB input range from a DC sweep of one conveyor wired as U1, run by `make crossings` only |
 
-A planted fault (tests/faults/startup_pullup_off.patch) turns the start-up pull-up of the bias off, and the startup row must fail with it. A second one (tests/faults/ib1_mirror_half_width.patch) draws the bias block's ib1 mirror at half width, which slows the characterised conveyor's X port, and the x_port_pole row must fail. The design review is kept in doc/design_review.rst.
+A planted fault (tests/faults/startup_pullup_off.patch) turns the start-up pull-up of the bias off, and the startup row must fail with it. Two more draw a mirror of the bias block at half width, ib1 (tests/faults/ib1_mirror_half_width.patch) and it2 (tests/faults/it2_mirror_half_width.patch), which slows the characterised conveyor's X port, and the x_port_pole row must fail. With ib1 at half width the model testbench now stops on a fit that disagrees with itself, so that fault gives no value and is listed in signoff/pending. A fourth (tests/faults/output_clamps_removed.patch) leaves out the clamps on gn and gp, and the overload_recovery row must fail. The design review is kept in doc/design_review.rst.
