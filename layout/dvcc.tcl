@@ -23,6 +23,22 @@ proc output_half {type half drains} {
     }
     return [concat $fingers [list dummy $w $l - - -]]
 }
+# z- mirror, diode and output devices in a common-centroid row with dummies, then their
+# cascodes in the same order; the nmos mirror's diode node is sink_d, the pmos one's source_d
+proc z_mirror {type w bias} {
+    set diode [expr {$type eq "n" ? "sink_d" : "source_d"}]
+    set fingers [list dummy $w 1 - - -]
+    foreach side {d o o d d o o d} {
+        lappend fingers mq$type$side $w 1 q${type}_$side $diode q$type${side}_deg
+    }
+    lappend fingers dummy $w 1 - - - dummy $w 0.5 - - -
+    foreach side {d o o d d o o d} {
+        set drain [expr {$side eq "d" ? $diode : "zn"}]
+        lappend fingers mq$type${side}c $w 0.5 $drain $bias q${type}_$side
+    }
+    return [concat $fingers [list dummy $w 0.5 - - -]]
+}
+
 set drains(n) {x1 x x2 x z1 zp1 z2 zp2 z3 source_d}
 set drains(p) {x1 x x2 x z1 zp1 z2 zp2 z3 sink_d}
 
@@ -37,28 +53,7 @@ row {
     }
     resistor 4 11.42 {qpd_deg vdd 2}
     resistor 4 11.42 {qpo_deg vdd 2}
-    group pmos vdd {
-        dummy 8 1 - - -
-        mqpd 8 1 qp_d source_d qpd_deg
-        mqpo 8 1 qp_o source_d qpo_deg
-        mqpo 8 1 qp_o source_d qpo_deg
-        mqpd 8 1 qp_d source_d qpd_deg
-        mqpd 8 1 qp_d source_d qpd_deg
-        mqpo 8 1 qp_o source_d qpo_deg
-        mqpo 8 1 qp_o source_d qpo_deg
-        mqpd 8 1 qp_d source_d qpd_deg
-        dummy 8 1 - - -
-        dummy 8 0.5 - - -
-        mqpdc 8 0.5 source_d vcp qp_d
-        mqpoc 8 0.5 zn vcp qp_o
-        mqpoc 8 0.5 zn vcp qp_o
-        mqpdc 8 0.5 source_d vcp qp_d
-        mqpdc 8 0.5 source_d vcp qp_d
-        mqpoc 8 0.5 zn vcp qp_o
-        mqpoc 8 0.5 zn vcp qp_o
-        mqpdc 8 0.5 source_d vcp qp_d
-        dummy 8 0.5 - - -
-    }
+    group pmos vdd [z_mirror p 8 vcp]
     link {zn}
     group nmos vss [output_half n device $drains(n)]
     set x [expr {max($x, 159.4)}]
@@ -78,28 +73,7 @@ row {
     }
     resistor 4 11.42 {qnd_deg vss 2}
     resistor 4 11.42 {qno_deg vss 2}
-    group nmos vss {
-        dummy 6 1 - - -
-        mqnd 6 1 qn_d sink_d qnd_deg
-        mqno 6 1 qn_o sink_d qno_deg
-        mqno 6 1 qn_o sink_d qno_deg
-        mqnd 6 1 qn_d sink_d qnd_deg
-        mqnd 6 1 qn_d sink_d qnd_deg
-        mqno 6 1 qn_o sink_d qno_deg
-        mqno 6 1 qn_o sink_d qno_deg
-        mqnd 6 1 qn_d sink_d qnd_deg
-        dummy 6 1 - - -
-        dummy 6 0.5 - - -
-        mqndc 6 0.5 sink_d vcf qn_d
-        mqnoc 6 0.5 zn vcf qn_o
-        mqnoc 6 0.5 zn vcf qn_o
-        mqndc 6 0.5 sink_d vcf qn_d
-        mqndc 6 0.5 sink_d vcf qn_d
-        mqnoc 6 0.5 zn vcf qn_o
-        mqnoc 6 0.5 zn vcf qn_o
-        mqndc 6 0.5 sink_d vcf qn_d
-        dummy 6 0.5 - - -
-    }
+    group nmos vss [z_mirror n 6 vcf]
     set x [expr {max($x, 134.0)}]
     group pmos vdd [output_half p device $drains(p)]
     set x [expr {max($x, 159.4)}]
