@@ -151,7 +151,7 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - extracted
    * - supply power, idle
      - 7.49 mW
-     - POWERFAST
+     - 11.1 mW (fast, 85 C, 3.6 V, `signoff sim signoff/kaglif.toml power --corner fast` on commit f00e224)
      - at most 9 mW at tt
      - extracted
    * - LP offset sigma, 20 mismatch samples (3.3 V, 27 C)
@@ -210,11 +210,11 @@ The bias and vag_buffer have no layout. Their areas are estimates, each the sum 
 Normal operation
 ----------------
 
-The LP, BP and HP responses of the extracted filter at the three corners, at their own temperature and supply (`make plots`, runs build/plots/ac_tt, ac_slow and ac_fast). The LP corners are 18.4, 15.3 and 22.2 MHz, with 0.7, 0.4 and 1.3 dB of peaking. Above 300 MHz the LP floor near -50 dB is the coupling through U3's Z- cascodes that doc/design_review.rst describes (R9).
+The LP, BP and HP responses of the extracted filter at the three corners, at their own temperature and supply (`make plots`, runs build/plots/ac_tt, ac_slow and ac_fast). The LP corners are 17.7, 14.5 and 21.7 MHz, with 0.10, 0.01 and 0.38 dB of peaking. Above 300 MHz the LP floor near -57 dB is the coupling through U3's Z- cascodes that doc/design_review.rst describes (R9).
 
 .. image:: response.png
 
-The LP output noise current density from .noise (`make plots`, runs build/plots/noise_tt and noise_fast). Flicker noise of the conveyors dominates below 100 kHz, and the white floor is near 10 pA/rtHz. In total 50.3 nA rms at tt and 60.8 nA rms at fast, 85 C, 3.6 V.
+The LP output noise current density from .noise (`make plots`, runs build/plots/noise_tt and noise_fast). Flicker noise of the conveyors dominates below 100 kHz, and the white floor is near 10 pA/rtHz. In total 46.7 nA rms at tt and 56.1 nA rms at fast, 85 C, 3.6 V.
 
 .. image:: noise_density.png
 
@@ -226,7 +226,7 @@ Limits
 ------
 
 Largest input against frequency
-   The largest input tone whose LP component stays within 1 dB of the small-signal response is above 200 uA peak up to 5 MHz at every corner. It falls to 58 uA at 10 MHz (slow), 62 uA at 15 MHz (tt and slow) and 53 uA at 20 MHz (slow), on the extracted cells (`make full-scale`, doc/full_scale.rst). At 20 MHz and tt the search found no limit below 200 uA, but there the 100 uA output is no steady tone, so that cell is not a limit. Full scale is therefore held up to 5 MHz and not at 10 MHz. The cause is U1's input range, whose pairs carry the whole C1 swing (signoff/pending, u1_input_range).
+   The largest input tone whose LP component stays within 1 dB of the small-signal response is above 200 uA peak up to 5 MHz at every corner. It falls to 81 uA at 10 MHz, 62 uA at 15 MHz and 58 uA at 20 MHz, each at slow, on the extracted cells (`make full-scale`, doc/full_scale.rst, on commit f00e224). At 20 MHz and tt no steady tone forms at 81 and 86 uA. Full scale is therefore held up to 5 MHz and not at 10 MHz. The cause is U1's input range, whose pairs carry the whole C1 swing and reach only 0.39 to 0.46 V on one side at -40 C (signoff/pending, u1_input_range).
 
 Output compliance
    On the first drawn core (records of doc/model.rst, not rerun for the second revision) the LP gain at 1 MHz stayed within 0.15 dB of its value at 1.2 V while the ilp pin lay between 0.4 and 2.8 V at tt on the extracted transistors, and fell by 0.8 dB at 0.2 V. Within 0.1 dB the model gave 0.4 to 2.8 V at tt, 0.4 to 2.6 V at slow (3.0 V) and 0.4 to 3.0 V at fast (3.6 V) (`make model-records`, doc/model.rst).

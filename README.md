@@ -64,7 +64,7 @@ At fast, 85 C, 3.6 V the noise testbench splits the 56.1 nA by cell from the noi
 
 The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. It also prints each sample's LP corner, whose spread over the 20 samples is that of the C1 and C2 array and the conveyors: OFFSETPARTS
 
-Full scale is held up to 5 MHz and not at 10 MHz. FULLSCALE The cause is the input range of U1, whose pairs carry the whole C1 swing and reach only 0.39 to 0.46 V on one side at -40 C (signoff/pending, u1_input_range). The crossings of devices, passives, temperature and supply, and the headroom of the output devices and the input pairs at the THD peak at the twelve points, are recorded in doc/crossings.rst and doc/crossings_headroom.rst.
+Full scale is held up to 5 MHz and not at 10 MHz. On the extracted cells the largest tone within 1 dB of the small-signal response is above 200 uA peak from 1 to 5 MHz at tt, slow and fast, and 81 uA at 10 MHz, 62 uA at 15 MHz and 58 uA at 20 MHz at the worst corner, slow (`make full-scale` on commit f00e224, doc/full_scale.rst), against 58, 62 and 53 uA before the second revision. The cause is the input range of U1, whose pairs carry the whole C1 swing and reach only 0.39 to 0.46 V on one side at -40 C (signoff/pending, u1_input_range). The crossings of devices, passives, temperature and supply, and the headroom of the output devices and the input pairs at the THD peak at the twelve points, are recorded in doc/crossings.rst and doc/crossings_headroom.rst.
 
 The conveyor alone (dvcc_block testbench, its bias taken from the bias block at the input-stage current of U2 and U3, inputs and analog ground at the bias block's vref, 2.05 kOhm and 20 fF at X) gives on the extracted cell:
 
