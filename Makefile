@@ -16,6 +16,7 @@ tcl-tests:
 	tclsh tests/plot.test
 	tclsh tests/model_fit.test
 	tclsh tests/crossings.test
+	tclsh tests/stability.test
 
 # every configuration in signoff/, each run even when another fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

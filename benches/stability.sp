@@ -1,6 +1,6 @@
 kaglif loop gains of the three x ports and the analog-ground buffer, in the filter
 .include fixture.sp
-.param loop=1
+.param loop=1 injection=1
 
 vdd vdd 0 {vdd}
 
@@ -8,13 +8,17 @@ vdd vdd 0 {vdd}
 * with those netlists by hand; only each sense pin is reached through a break source
 xbias vdd 0 ib1 ib2 ib3 ib4 it1 it2 it3 vref bias
 xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
-vbreak_vag vag vag_sense dc 0 ac {loop==4}
+vbreak_vag vag vag_sense dc 0 ac {(loop==4)*(injection==1)}
+iinject_vag 0 vag_sense dc 0 ac {(loop==4)*(injection==2)}
 xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd 0 dvcc
 xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 it2 vdd 0 dvcc
 xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 it3 vdd 0 dvcc
-vbreak_x1 x1 x1_sense dc 0 ac {loop==1}
-vbreak_x2 x2 x2_sense dc 0 ac {loop==2}
-vbreak_x3 x3 x3_sense dc 0 ac {loop==3}
+vbreak_x1 x1 x1_sense dc 0 ac {(loop==1)*(injection==1)}
+iinject_x1 0 x1_sense dc 0 ac {(loop==1)*(injection==2)}
+vbreak_x2 x2 x2_sense dc 0 ac {(loop==2)*(injection==1)}
+iinject_x2 0 x2_sense dc 0 ac {(loop==2)*(injection==2)}
+vbreak_x3 x3 x3_sense dc 0 ac {(loop==3)*(injection==1)}
+iinject_x3 0 x3_sense dc 0 ac {(loop==3)*(injection==2)}
 xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
 
 * wire loads of wires.sp
@@ -52,9 +56,21 @@ foreach index 1 2 3 4
   if $index eq 4
     set name = vag
   end
+
+* return ratio by middlebrook's double injection, because near the x loop's crossing the
+* x port's impedance is not small against the sense gates and a voltage run alone reads high
+  alterparam injection = 1
   reset
   ac dec 40 1k 5g
-  let gain = -v($name)/v({$name}_sense)
+  let voltage_ratio = -v($name)/v({$name}_sense)
+  set voltage_plot = $curplot
+  alterparam injection = 2
+  reset
+  ac dec 40 1k 5g
+  let drive_current = i(vbreak_$name)
+  let current_ratio = -drive_current/(drive_current + 1)
+  let voltage_ratio = {$voltage_plot}.voltage_ratio
+  let gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
   let gain_db = db(gain)
   let phase = 180/pi*cph(gain)
   let frequency = real(frequency)
