@@ -38,7 +38,7 @@ model-records: layout model
 .PHONY: layout
 layout:
 	mkdir -p build/gds
-	for cell in dvcc khn_rc kaglif_core; do rm -f build/gds/$$cell.gds; LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kaglif_core.tcl < /dev/null > build/gds/$$cell.log 2>&1; test -s build/gds/$$cell.gds || { tail build/gds/$$cell.log; exit 1; }; done
+	for cell in dvcc dvcc_summer khn_rc kaglif_core; do rm -f build/gds/$$cell.gds; LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kaglif_core.tcl < /dev/null > build/gds/$$cell.log 2>&1; test -s build/gds/$$cell.gds || { tail build/gds/$$cell.log; exit 1; }; done
 
 # crossings of the locked corners, outside sign-off
 .PHONY: crossings

@@ -227,7 +227,7 @@ proc model_card {name overrides} {
 }
 set core [read_text [file join $root spice kaglif_core.sp]]
 set top [read_text [file join $root spice kaglif.sp]]
-set swapped_core [regsub -all -line {(^x\S+ .* )dvcc$} $core {\1dvcc_matrix}]
+set swapped_core [regsub -all -line {(^x\S+ .* )dvcc(_summer)?$} $core {\1dvcc_matrix}]
 if {[regexp -all -line {dvcc_matrix$} $swapped_core] != 3} { error "kaglif_core does not hold three dvcc instances" }
 set swapped_core [regsub -all {\mkaglif_core\M} $swapped_core kaglif_core_matrix]
 set swapped_top [regsub -all {\mkaglif_core\M} $top kaglif_core_matrix]

@@ -10,7 +10,7 @@ xbias vdd 0 ib1 ib2 ib3 ib4 it1 it2 it3 vref bias
 xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
 vbreak_vag vag vag_sense dc 0 ac {(loop==4)*(injection==1)}
 iinject_vag 0 vag_sense dc 0 ac {(loop==4)*(injection==2)}
-xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd 0 dvcc
+xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd 0 dvcc_summer
 xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 it2 vdd 0 dvcc
 xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 it3 vdd 0 dvcc
 vbreak_x1 x1 x1_sense dc 0 ac {(loop==1)*(injection==1)}

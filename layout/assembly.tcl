@@ -1,4 +1,4 @@
-foreach cell {dvcc khn_rc} {
+foreach cell {dvcc dvcc_summer khn_rc} {
     load $cell
     select top cell
     set bounds($cell) [box values]
@@ -8,7 +8,7 @@ load kaglif_core
 
 # instance, cell, and the bus line that each port of the cell lands on
 set instances {
-    xu1 dvcc {y1 a y2 c1 ref vag x x1 xs x1:s zp1 c1 zp2 ihp zn vss ib ib1 it it1 vdd vdd vss vss}
+    xu1 dvcc_summer {y1 a y2 c1 ref vag x x1 xs x1:s zp1 c1 zp2 ihp zn vss ib ib1 it it1 vdd vdd vss vss}
     xu2 dvcc {y1 c1 y2 vag ref vag x x2 xs x2:s zp1 c2 zp2 ibp zn vss ib ib2 it it2 vdd vdd vss vss}
     xu3 dvcc {y1 c2 y2 vag ref vag x x3 xs x3:s zp1 ilp zp2 vss zn a ib ib3 it it3 vdd vdd vss vss}
     xrc khn_rc {a a c1 c1 c2 c2 x1 x1 x1:s x1:s x2 x2 x2:s x2:s x3 x3 x3:s x3:s vag vag vss vss}
@@ -63,7 +63,7 @@ set pitch [expr {$y2 - $y1 + 3.0}]
 set top [expr {3 * $pitch - 3.0}]
 set stubs {}
 foreach {name cell nets} $instances {
-    if {$cell eq "dvcc"} {
+    if {$cell ne "khn_rc"} {
         set oy [expr {(3 - [string index $name 2]) * $pitch - $y1}]
         set start $right
         getcell $cell child 0 0 parent [um 0] [um $oy]

@@ -1,4 +1,4 @@
-begin dvcc
+begin $conveyor
 
 # A finger row reads: device, finger w, l, drain, gate, source. A netlist device is
 # drawn as its fingers, which LVS merges back. Rows are stacked from the output stage
@@ -114,8 +114,8 @@ row {
         mfp 4 0.5 gn vfp gp
         mkn 2 0.5 vss vcf gn
     }
-    resistor 1 10.5 {gn gn_comp 2}
-    resistor 1 10.5 {gp gp_comp 2}
+    resistor 1 $zero_segment {gn gn_comp 2}
+    resistor 1 $zero_segment {gp gp_comp 2}
     resistor 4 15.9 {sp_deg vss 2}
     resistor 2 15.9 {sq_deg vss 2}
     resistor 2 15.9 {sm_deg vss 2}

@@ -551,7 +551,11 @@ proc begin {cell} {
 set measuring 0
 
 source $root/layout/khn_rc.tcl
-source $root/layout/dvcc.tcl
+
+# the summer takes a shorter zero resistor, in the same footprint
+foreach {conveyor zero_segment} {dvcc 10.5 dvcc_summer 7.0} {
+    source $root/layout/dvcc.tcl
+}
 source $root/layout/assembly.tcl
 if {[info exists drawing_only]} { return }
 

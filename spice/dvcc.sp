@@ -1,4 +1,4 @@
-.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib it vdd vss
+.subckt dvcc y1 y2 ref x xs zp1 zp2 zn ib it vdd vss zero=21u
 
 * bias from ib (20 uA in)
 xmb0 ib ib b0_deg vss sg13_hv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 um fingers at 10 uA, the unit of every nmos mirror
@@ -79,9 +79,9 @@ xmkp vdd vcpf gp vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * compensation
 xcgn gn_comp vss cap_cmim w=14u l=14u $ dominant pole, tracks rppd and cmim like the filter, sized for u1 at 1.5 times the input-stage current
-xrgn gn gn_comp vss rppd w=1u l=21u b=0 $ zero near 100 mhz, for margin at the x-loop crossing
+xrgn gn gn_comp vss rppd w=1u l={zero} b=0 $ zero near 100 mhz, for margin at the x-loop crossing
 xcgp vdd gp_comp cap_cmim w=14u l=14u
-xrgp gp gp_comp vss rppd w=1u l=21u b=0
+xrgp gp gp_comp vss rppd w=1u l={zero} b=0
 
 * x stage, two output units, so each z copy carries half the x current
 xmxp1 xp1_s gp xp1_deg vdd sg13_hv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 25 uA quiescent
