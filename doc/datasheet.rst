@@ -12,7 +12,7 @@ Each conveyor copies the voltage difference of its Y inputs to X, V(X) - V(REF) 
 
     w0 = sqrt(R1/(R2 R3 R4 C1 C2))      Q = sqrt(R1 R2 C1/(R3 R4 C2))
 
-The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The conveyors' own lag raises Q and the corner, so the passive Q is set to 0.38 and the passive f0 to 26 MHz, which bring the filter close to Butterworth at its corners. The shift is held over corners because each conveyor's X loop is compensated with cap_cmim against a transconductance that the constant-gm bias ties to rppd. U1, whose input pairs carry the whole C1 swing, runs its input stage at 1.5 times the current of U2 and U3 for input range.
+The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The conveyors' own lag raises Q and the corner, so the passive Q is set to 0.38 and the passive f0 to 26 MHz, which bring the filter close to Butterworth at its corners. The shift is held over corners because each conveyor's X loop is compensated with cap_cmim against a transconductance that the constant-gm bias ties to rppd. U1, whose input pairs carry the whole C1 swing, runs its input stage at 1.5 times the current of U2 and U3 for input range. Its Z+ copy also returns through C1 to its own Y2 pair, which lifts its X loop's crossing, so U1 is a cell of its own (dvcc_summer) with a shorter zero resistor in its compensation.
 
 ::
 
@@ -29,8 +29,10 @@ The LP gain at DC is the ratio of U3's two Z gains, whatever the resistors. The 
 
    * - Block
      - Contents
-   * - dvcc (U1 to U3)
+   * - dvcc (U2, U3)
      - two degenerated PMOS input pairs whose current follows the input-stage bias port it, folded cascode, class-AB X stage of two 2 kOhm degenerated units, Z+ copies of one unit each, Z- through degenerated mirrors
+   * - dvcc_summer (U1)
+     - dvcc with a 14 um zero resistor in place of 21 um
    * - khn_rc
      - R1 4.1 kOhm, R2 to R4 2.05 kOhm, C1 0.56 pF and C2 3.91 pF in one common-centroid array, CVAG 30 pF
    * - vag_buffer
@@ -83,7 +85,7 @@ Operating conditions
 Results
 -------
 
-The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (RUNNAME, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. Noise is from .noise.
+The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (RUNNAME, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. Noise is from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +98,7 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - source
    * - LP corner (-3 dB)
      - 17.6 to 17.7 MHz
-     - 14.4 MHz (slow, 85 C, 3.6 V), 22.1 MHz (fast, -40 C, 3.0 V)
+     - 14.4 MHz (slow, 85 C, 3.6 V), 22.2 MHz (fast, -40 C, 3.0 V)
      - 14 to 26 MHz
      - extracted
    * - LP peak above the 1 MHz gain
@@ -115,13 +117,13 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - at least -3 dB
      - extracted
    * - 100 MHz tone rejected
-     - 36.6 to 38.1 dB
-     - 31.2 dB (fast, -40 C, 3.6 V)
+     - 35.8 to 37.4 dB
+     - 30.4 dB (fast, -40 C, 3.6 V)
      - at least 20 dB
      - extracted
    * - corner shift for a bias step of 20 % (3.3 V, 27 C)
-     - 2.47 %
-     - 2.47 %
+     - 2.51 %
+     - 2.51 %
      - at most 3 %
      - extracted
    * - output noise, 1 kHz to 20 MHz
@@ -134,14 +136,14 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - -45.3 dBc (slow, -40 C, 3.6 V), missed
      - at most -46 dBc
      - extracted
-   * - X-loop phase margin of U1, U2, U3
-     - 60.1 to 70.7, 66.5 to 67.5, 60.9 to 64.0 deg
-     - 56.3 deg (U1, fast, -40 C, 3.6 V)
+   * - X-loop phase margin of U1, U2, U3 in the filter, return ratio by double injection
+     - 64.5 to 70.1, 66.5 to 67.5, 60.9 to 64.1 deg
+     - 59.1 deg (U1, fast, -40 C, 3.6 V)
      - at least 55 deg
      - extracted
    * - analog-ground buffer phase margin
-     - 76.5 to 76.8 deg
-     - 75.8 deg (fast, 85 C, 3.6 V)
+     - 76.2 to 76.5 deg
+     - 75.5 deg (fast, 85 C, 3.6 V)
      - at least 55 deg
      - extracted
    * - start-up, 1 us and 100 us supply ramps
@@ -165,8 +167,8 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - at most 1 mV (own row)
      - extracted
    * - model corner against the transistors
-     - 2.49 %
-     - 2.49 % (tt)
+     - 2.44 %
+     - 2.44 % (tt)
      - at most 3 %
      - model against extracted
    * - X-port pole of the fitted conveyor, R/(2 pi L_X) with 2.05 kOhm
@@ -186,13 +188,13 @@ Area
    * - Cell
      - Area
      - Source
-   * - dvcc
+   * - dvcc, dvcc_summer
      - 38,550 um^2 (226.9 um by 169.9 um)
      - drawn
    * - khn_rc (with CVAG)
      - 46,190 um^2 (105.8 um by 436.7 um)
      - drawn
-   * - kaglif_core (three dvcc and khn_rc, routed)
+   * - kaglif_core (three conveyors and khn_rc, routed)
      - 193,270 um^2 (370.8 um by 521.3 um)
      - drawn
    * - bias

@@ -160,13 +160,18 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - R20
      - The conveyor was drawn as one 734 by 71 um row over a track channel, with 29 to 85 fF on its high-impedance nets, and the filter lost 7 degrees of X-loop margin against the schematic.
      - serious
-     - The conveyor is drawn in five rows along its signal path (227 by 171 um). x and xs carry 19 and 14 fF, sink_d and source_d 35 and 37 fF, and the fold nodes, mirror, gn and gp 26 to 44 fF, most of it within the fingers. pm_x1 to pm_x3 are at least 56.3, 64.9 and 59.5 degrees on the drawn core.
+     - The conveyor is drawn in five rows along its signal path (227 by 171 um). x and xs carry 19 and 14 fF, sink_d and source_d 35 and 37 fF, and the fold nodes, mirror, gn and gp 26 to 44 fF, most of it within the fingers.
      - pm_x1 to pm_x3 rows, the wiring table of the README
    * - R21
      - C1 and C2 sat in separate groups, while Q follows their ratio.
      - minor
      - C1 and C2 are one common-centroid array of 13.6 um units with a ring of dummies.
      - sample_corner_mhz of the offset testbench over its 20 mismatch samples (CORNERSIGMA)
+   * - R22
+     - A voltage injection alone read pm_x1 56.3 deg where the return ratio gives 49.6 deg (fast, -40 C, 3.6 V).
+     - serious
+     - Double injection. U1 (dvcc_summer) takes a 14 um zero resistor: 59.1 deg worst.
+     - pm_x1 row, tests/stability.test
    * - P1
      - Cutting the lag lowers the slow end of the corner, and a passive Q near 0.707 pushes the fast end past 26 MHz.
      - serious

@@ -185,7 +185,7 @@ U1's range short of 0.5 V when cold
    The u1_range testbench on the schematic gives U1 a 1 dB range of at least 0.54 V at 85 C, but 0.39 to 0.46 V on one side at -40 C (0.39 V at slow, -40 C, 3.6 V), and beyond the range X still steps to the NMOS clamp level at -40 C (ratio 1.32 at 3.0 V and 1.52 at 3.6 V at fast) (`signoff sim crossings/kaglif.toml u1_range --corner slow,fast --at temp=-40,85 --at vdd=3.0,3.6`, commit 2646bb2). At 40 uA it reached 0.44 V at worst. The 0.5 V asked of U1 at every point and a monotonic X beyond it are therefore not met when cold, and the full-scale limit against frequency stays listed.
 
 X-loop margin, X-port pole and bias step against the compensation
-   All three conveyors share one compensation, and three rows pull it apart: pm_x1 wants U1 slow, the X-port pole of the fitted conveyor (at least 80 MHz) and the peaking want U2 and U3 fast, and the corner's bias step wants little bias-dependent lag. Each line below is one variant, run by hand on the drawn core (pm_x1 at fast, -40 C, 3.6 V, ugf_x2 at slow, -40 C, 3.0 V, peak_db at fast, 85 C, 3.0 V with the final passives, shift_pct at tt):
+   The three conveyors shared one compensation, and three rows pulled it apart: pm_x1 wants U1 slow, the X-port pole of the fitted conveyor (at least 80 MHz) and the peaking want U2 and U3 fast, and the corner's bias step wants little bias-dependent lag. Each line below is one variant, run by hand on the drawn core (pm_x1 at fast, -40 C, 3.6 V, read by a voltage injection alone, which reads high as the next entry shows, ugf_x2 at slow, -40 C, 3.0 V, peak_db at fast, 85 C, 3.0 V with the final passives, shift_pct at tt):
 
    .. list-table::
       :header-rows: 1
@@ -226,7 +226,10 @@ X-loop margin, X-port pole and bias step against the compensation
         - 0.59 dB
         - 2.38 %
 
-   The switched network met pm_x1 and the peaking, but U1's slower loop moved the corner by 4.9 % for the 20 % bias step, against the 3 % row, and the model, fitted on U2's configuration, missed U1 by 4.6 %. With 40 uA and 15 um the fitted X-port pole fell to 76.3 MHz at slow and the model error reached 3.2 % at tt (`signoff sim signoff/kaglif.toml model --corner slow,tt,fast` on the variant). The design keeps U1 at 30 uA with 14 um and 21 um in every conveyor, whose X-port pole is 80.9 MHz at slow (the same run on commit 2646bb2). Decoupling capacitors on the output cascode gates vcn and vcp gave 2.7 degrees more on pm_x1 on the schematic but found no room in the drawn rows, and were left out.
+   The switched network met pm_x1 and the peaking, but U1's slower loop moved the corner by 4.9 % for the 20 % bias step, against the 3 % row, and the model, fitted on U2's configuration, missed U1 by 4.6 %. With 40 uA and 15 um the fitted X-port pole fell to 76.3 MHz at slow and the model error reached 3.2 % at tt (`signoff sim signoff/kaglif.toml model --corner slow,tt,fast` on the variant). That revision kept U1 at 30 uA with 14 um and 21 um in every conveyor, whose X-port pole is 80.9 MHz at slow (the same run on commit 2646bb2). Decoupling capacitors on the output cascode gates vcn and vcp gave 2.7 degrees more on pm_x1 on the schematic but found no room in the drawn rows, and were left out.
+
+U1's X-loop margin read high by a voltage injection
+   The stability testbench took each loop gain as -v(x)/v(sense) from a voltage injected at the break. Near 240 MHz, where U1's X loop crosses unity in the filter, the X port's impedance is not small against that of the sense line and the XS gates, so the reading was high: 56.3 deg for pm_x1 at fast, -40 C, 3.6 V, against 49.6 deg from the return ratio by Middlebrook's double injection at the same break (`signoff sim signoff/kaglif.toml stability` at that point, commit 0a8aa2f). pm_x2, pm_x3 and pm_vag moved by less than 0.4 deg at that point. The testbench now uses double injection. U1's loop crossed at 237 MHz, against 145 and 152 MHz for U2 and U3, because its Z+ copy returns through C1 to its own Y2 pair: with U1's Y2 fed from C1 through a 1 MOhm and 100 pF lowpass, the same point gave 70.7 deg at 169 MHz (by hand). Above the compensation zero the loop gain follows the zero resistor. Variants of U1 alone, by hand on the extracted cells at that point (pm_x1): zero resistors of 2 x 15 and 2 x 20 um gave 35.5 and 25.6 deg, compensation capacitors of 16 and 18 um with the 21 um zero 52.3 and 53.8 deg, 2 x 8.5 um with 14, 17 and 20 um capacitors 56.2, 63.9 and 68.1 deg, and 2 x 7 um with the 14 um capacitor 59.1 deg. A larger capacitor also slows the loop near the corner, so U1 became its own cell, dvcc_summer, which is dvcc with a 14 um zero resistor. That moved the LP corner at tt by 0.05 % and the bias step from 2.47 to 2.52 %, where the same resistor in all three conveyors moved them by 2.2 % and to 2.87 % (by hand). Over the twelve points pm_x1 is now 59.1 to 75.3 deg, pm_x2 64.9 to 68.9 deg and pm_x3 59.5 to 65.4 deg, and every other row holds where it held (CI run of commit 00164a2). The conveyor alone, on the dvcc_block testbench, still reads its X loop by a voltage injection, which gave 80.0 deg at fast, -40 C, 3.6 V where double injection gives 70.3 deg (by hand), so pm_conveyor reads about 10 deg high (signoff/pending).
 
 Passive Q and the corner
    With the conveyors' lag the extracted filter had a Q of 0.84 to 1.0 from a passive 0.5. The passive Q and f0 were set together on the drawn core, because less damping lowers the slow end of the corner and a higher f0 raises the peaking. C1 and C2 of 2 and 13 units of 13.9 um gave 0.44 dB of peaking at fast, 85 C, 3.0 V, 2 and 14 units of 13.9 um 0.18 dB but a corner of 14.05 MHz at slow, 85 C, 3.0 V, and 2 and 14 units of 13.6 um 0.28 dB and 14.85 MHz (by hand, with the switched second network in U1). 2 and 14 units of 13.6 um were kept, a passive Q of 0.38.

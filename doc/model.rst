@@ -33,7 +33,7 @@ benches/model.tcl is the command testbench `model` of signoff/kaglif.toml, and r
 
 tools/model_fit.tcl turns these into parameters, each by an equation of the port relations. The X-node capacitance comes from two drives of one copy, which must give one alpha. Every pole comes from the phase between 1 and 60 MHz by least squares (tan phase = -2 pi f tau), because the phase near the corner is what moves Q. A fitted phase lead is written down in the run's model_parameters.txt and left out, since one pole can not hold it, and so is a rise of L_X or of the Z- pole against i_x that would reach zero within 1 mA. That happens with the planted fault at slow, and never on the design at its three corners. tests/model_fit.test checks the fit against a synthetic conveyor of known parameters, a pole at twice the frequency, an inverted response, a lead, and garbled, short and missing results, and `make tcl-tests` runs it.
 
-The testbench then runs the filter's ac testbench three times with the same khn_rc, vag_buffer, bias, DAC network and loads: with the three extracted conveyors, with three fitted models, and with a static model (no pole and no L_X). It prints the three LP corners, model.corner_error_pct (the specification's model_corner row, at most 3 %), every fitted parameter, and model.x_pole_mhz, the X port's pole R/(2 pi L_X) with 2.05 kOhm. That figure has an own row, x_port_pole, of at least 80 MHz, four times the corner, because the active shift of the corner rests on it. The planted fault tests/faults/it2_mirror_half_width.patch draws the bias block's it2 mirror at half width and must fail that row. The older fault on the ib1 mirror now stops the fit (the starved conveyor's DC and AC copy gains disagree) and gives no value, which signoff/pending lists.
+The testbench then runs the filter's ac testbench three times with the same khn_rc, vag_buffer, bias, DAC network and loads: with the three extracted conveyors, with three fitted models, and with a static model (no pole and no L_X). U1 is dvcc_summer, whose shorter zero resistor acts above 100 MHz, and takes the same fit as U2 and U3. It prints the three LP corners, model.corner_error_pct (the specification's model_corner row, at most 3 %), every fitted parameter, and model.x_pole_mhz, the X port's pole R/(2 pi L_X) with 2.05 kOhm. That figure has an own row, x_port_pole, of at least 80 MHz, four times the corner, because the active shift of the corner rests on it. The planted fault tests/faults/it2_mirror_half_width.patch draws the bias block's it2 mirror at half width and must fail that row. The older fault on the ib1 mirror now stops the fit (the starved conveyor's DC and AC copy gains disagree) and gives no value, which signoff/pending lists.
 
 Results
 -------

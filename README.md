@@ -31,23 +31,23 @@ The datasheet (doc/datasheet.rst) states every figure with its source, the limit
 
 ## Results
 
-Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (RUNNAME), in which dvcc and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
+Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (RUNNAME), in which dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
 
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
 | function_pass_tt (2 MHz tone, 3.3 V, 27 C) | -0.02 dB | -0.02 dB | at least -3 dB | met |
-| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 37.3 dB | 37.3 dB | at least 20 dB | met |
+| function_reject_tt (100 MHz tone, 3.3 V, 27 C) | 36.6 dB | 36.6 dB | at least 20 dB | met |
 | function_pass | -0.03 to -0.01 dB | -0.05 dB, slow, -40 C, 3.6 V | at least -3 dB | met |
-| function_reject | 36.6 to 38.1 dB | 31.2 dB, fast, -40 C, 3.6 V | at least 20 dB | met |
-| corner | 17.6 to 17.7 MHz | 14.4 MHz (slow, 85 C, 3.6 V) to 22.1 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
-| corner_bias_step (3.3 V, 27 C) | 2.47 % | 2.47 % | at most 3 % | met |
+| function_reject | 35.8 to 37.4 dB | 30.4 dB, fast, -40 C, 3.6 V | at least 20 dB | met |
+| corner | 17.6 to 17.7 MHz | 14.4 MHz (slow, 85 C, 3.6 V) to 22.2 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
+| corner_bias_step (3.3 V, 27 C) | 2.51 % | 2.51 % | at most 3 % | met |
 | gain (1 MHz) | -0.03 to -0.02 dB | -0.04 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
 | noise (1 kHz to 20 MHz, .noise) | 40.6 to 51.7 nA rms | 56.1 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | met |
 | thd (100 uA peak, 2 MHz) | -48.5 to -46.5 dBc | -45.3 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
-| pm_x1 | 60.1 to 70.7 deg | 56.3 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
+| pm_x1 | 64.5 to 70.1 deg | 59.1 deg, fast, -40 C, 3.6 V | at least 55 deg | met |
 | pm_x2 | 66.5 to 67.5 deg | 64.9 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
-| pm_x3 | 60.9 to 64.0 deg | 59.5 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
-| pm_vag | 76.5 to 76.8 deg | 75.8 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
+| pm_x3 | 60.9 to 64.1 deg | 59.5 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
+| pm_vag | 76.2 to 76.5 deg | 75.5 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
 | startup (1 us and 100 us ramps) | STARTTT | STARTWORST | at most 10 us | met |
 | power (3.3 V, 27 C) | 7.49 mW | 7.49 mW | at most 9 mW | met |
 | offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 1.92 uA | 1.92 uA | at most 2 uA | met, gates nothing |
@@ -55,10 +55,10 @@ Every figure in the first table comes from one run of `signoff run signoff/kagli
 | thd_stretch | -48.5 to -46.5 dBc | -45.3 dBc | at most -55 dBc | missed, gates nothing |
 | peaking (own row, LP peak above the 1 MHz gain) | 0.04 to 0.22 dB | 0.44 dB, fast, 85 C, 3.0 V | at most 0.5 dB | met |
 | overload_recovery (own row, 1 mA for 100 ns) | below 0.001 mV | below 0.001 mV | at most 1 mV | met |
-| model_corner (conveyor model against the transistors) | 2.49 % | 2.49 %, tt | at most 3 % | met |
+| model_corner (conveyor model against the transistors) | 2.44 % | 2.44 %, tt | at most 3 % | met |
 | x_port_pole (own row, R/(2 pi L_X) of the fitted conveyor) | 98.0 MHz | 80.9 MHz, slow | at least 80 MHz | met |
 
-The peaking row aims at Butterworth and holds 0.3 dB or less everywhere but at fast, 85 C. U1, whose input pairs carry the whole C1 swing, runs its input stage at 1.5 times the current of U2 and U3, which settles the filter after the overload pulse at every point. All three conveyors share one compensation, set between U1's X-loop margin, the X-port pole and the bias step, which each want it moved another way. The margins are thin where these meet: 1.3 degrees on pm_x1, 0.9 MHz on x_port_pole and 0.4 MHz on the slow end of the corner. doc/failures.rst records the variants tried, doc/damping_runs.rst the runs that tested the limit-cycle mechanism and the excess-phase budget, and the planted fault that removes the output clamps leaves the filter in a limit cycle at tt, -40 C, 3.6 V.
+The peaking row aims at Butterworth and holds 0.3 dB or less everywhere but at fast, 85 C. U1, whose input pairs carry the whole C1 swing, runs its input stage at 1.5 times the current of U2 and U3, which settles the filter after the overload pulse at every point. The three conveyors share one compensation capacitor, set between the X-port pole and the bias step, and U1 takes a shorter zero resistor (dvcc_summer), because its Z+ copy returns through C1 to its own Y2 pair and lifts its X loop's crossing. The margins are thin on x_port_pole (0.9 MHz) and on the slow end of the corner (0.4 MHz). doc/failures.rst records the variants tried, doc/damping_runs.rst the runs that tested the limit-cycle mechanism and the excess-phase budget, and the planted fault that removes the output clamps leaves the filter in a limit cycle at tt, -40 C, 3.6 V.
 
 At fast, 85 C, 3.6 V the noise testbench splits the 56.1 nA by cell from the noise components, which add up to the total: U1 27.8 nA, U2 28.6 nA, U3 35.6 nA, khn_rc 16.4 nA, bias 4.6 nA and vag_buffer 1.9 nA. The written budget of doc/failures.rst, taken from the components of the schematic at that point (56.5 nA), gives R1 10.1 nA and R2 to R4 together 12.6 nA. The device totals that ngspice prints for the kit's compiled devices overstate an rppd by 1.58 times in power, so they are not used.
 
@@ -74,11 +74,11 @@ Each range covers -40 and 85 C at 3.0 and 3.6 V, from the dvcc_block runs of `si
 
 ## Layout
 
-layout/kaglif_core.tcl holds the drawing procedures and builds dvcc, khn_rc and kaglif_core from the PDK's Magic device generators (layout/dvcc.tcl, layout/khn_rc.tcl, layout/assembly.tcl). `make layout` writes build/gds/, which is never committed. The conveyor is drawn in five rows along its signal path, each over a channel of its own: the NMOS output stage with the PMOS Z- mirror at the bottom, then the PMOS output stage with the NMOS Z- mirror, the bias resistors with the class-AB control, the folding stage, and the bias devices with the tails and the input pairs at the top. The bias stands on the left and the X-loop nodes on the right, next to the ports. The input pairs, folding sinks, folding cascodes and mirror, X and Z units and Z- mirrors stand in common-centroid rows with dummies (dummy, ABBA ABBA, dummy). In khn_rc, C1 and C2 form one common-centroid array of 13.6 um units inside a ring of dummies, R1 to R4 are interdigitated 4.1 kOhm units, and CVAG lies under the VAG star. The three conveyors are stacked left of a bus of shielded tracks, with khn_rc beside U2, so each X and XS line runs about 30 um.
+layout/kaglif_core.tcl holds the drawing procedures and builds dvcc, dvcc_summer, khn_rc and kaglif_core from the PDK's Magic device generators (layout/dvcc.tcl, layout/khn_rc.tcl, layout/assembly.tcl). `make layout` writes build/gds/, which is never committed. The conveyor is drawn in five rows along its signal path, each over a channel of its own: the NMOS output stage with the PMOS Z- mirror at the bottom, then the PMOS output stage with the NMOS Z- mirror, the bias resistors with the class-AB control, the folding stage, and the bias devices with the tails and the input pairs at the top. The bias stands on the left and the X-loop nodes on the right, next to the ports. The input pairs, folding sinks, folding cascodes and mirror, X and Z units and Z- mirrors stand in common-centroid rows with dummies (dummy, ABBA ABBA, dummy). In khn_rc, C1 and C2 form one common-centroid array of 13.6 um units inside a ring of dummies, R1 to R4 are interdigitated 4.1 kOhm units, and CVAG lies under the VAG star. dvcc_summer is the same drawing with 7 um zero resistor segments in place of 10.5 um. The three conveyors are stacked left of a bus of shielded tracks, with khn_rc beside U2, so each X and XS line runs about 30 um.
 
 | cell | size | area |
 |---|---|---|
-| dvcc | 226.9 um by 169.9 um | 38,550 um^2 |
+| dvcc, dvcc_summer | 226.9 um by 169.9 um | 38,550 um^2 |
 | khn_rc | 105.8 um by 436.7 um | 46,190 um^2 |
 | kaglif_core | 370.8 um by 521.3 um | 193,270 um^2 |
 
@@ -100,7 +100,7 @@ Only x and xs are under the 20 fF aimed at. About two thirds of what remains on 
 
 ![kaglif_core](doc/layout.png)
 
-doc/layout.png is written by layout/plot.tcl. signoff/kaglif_core.toml checks DRC with the PDK's KLayout deck and LVS for all three cells, so the wiring between the cells is checked too, and holds pm_conveyor on the extracted conveyor. A planted fault (tests/faults/xs_sense_wrong_resistor.patch) joins one conveyor's sense line to the wrong resistor and must fail LVS of kaglif_core. `make rules` runs the project's own LU.b and wide-metal spacing checks (tools/rules.tcl) on the built core.
+doc/layout.png is written by layout/plot.tcl. signoff/kaglif_core.toml checks DRC with the PDK's KLayout deck and LVS for all four cells, so the wiring between the cells is checked too, and holds pm_conveyor on the extracted conveyor. A planted fault (tests/faults/xs_sense_wrong_resistor.patch) joins one conveyor's sense line to the wrong resistor and must fail LVS of kaglif_core. `make rules` runs the project's own LU.b and wide-metal spacing checks (tools/rules.tcl) on the built core.
 
 ## Use
 
@@ -115,18 +115,19 @@ The project needs `signoff`, the sign-off command of this design environment, to
 
 ## Architecture
 
-The loop uses three instances of one conveyor cell (U1 summer and HP, U2 BP integrator, U3 LP integrator), because each Z output copies one X current and HP, BP and LP are three independent functions of s. A fourth block, vag_buffer, holds the analog ground, since every passive returns its current to VAG.
+The loop uses three conveyors of one design (U1 summer and HP, U2 BP integrator, U3 LP integrator), because each Z output copies one X current and HP, BP and LP are three independent functions of s. A fourth block, vag_buffer, holds the analog ground, since every passive returns its current to VAG.
 
 | cell | file | contents |
 |---|---|---|
 | kaglif | spice/kaglif.sp | top: kaglif_core, vag_buffer and bias |
 | kaglif_core | spice/kaglif_core.sp | U1 to U3 and khn_rc, the drawn core |
-| dvcc | spice/dvcc.sp | two PMOS pairs (Y1, XS) and (REF, Y2) with 320 Ohm rppd legs, whose tails and the matching share of the folding sinks follow the input-stage current at port it (60 uA a device at 20 uA, U1 at 30 uA for its input range), folded cascode with degenerated sinks and mirror, cascode biases from replicas over fixed rppd drops, floating class-AB control, an X stage of two push-pull units with 2 kOhm rppd degeneration, Z+ copies (zp1, zp2) of one unit each, Z- through degenerated mirrors, and clamps on gn and gp far beyond full scale |
+| dvcc | spice/dvcc.sp | two PMOS pairs (Y1, XS) and (REF, Y2) with 320 Ohm rppd legs, whose tails and the matching share of the folding sinks follow the input-stage current at port it (60 uA a device at 20 uA, U1 at 30 uA for its input range), folded cascode with degenerated sinks and mirror, cascode biases from replicas over fixed rppd drops, floating class-AB control, an X stage of two push-pull units with 2 kOhm rppd degeneration, Z+ copies (zp1, zp2) of one unit each, Z- through degenerated mirrors, and clamps on gn and gp far beyond full scale, for U2 and U3 |
+| dvcc_summer | spice/dvcc_summer.sp | dvcc with a 14 um zero resistor in place of 21 um, for U1 |
 | khn_rc | spice/khn_rc.sp | R1 (4.1 kOhm rppd), R2 to R4 (two 4.1 kOhm units each), C1 and C2 (2 and 14 units of 0.28 pF cap_cmim in one array), CVAG (25 units of 1.2 pF) |
 | vag_buffer | spice/vag_buffer.sp | single-stage class-AB transconductor, output pole dominant on CVAG, 600 uA peak |
 | bias | spice/bias.sp | constant-gm beta multiplier on rppd with start-up, four 20 uA outputs (ib1 to ib4), input-stage currents it1 (30 uA) and it2, it3 (20 uA), and vref = 0.23 vdd plus a copy of the core current into the divider, which rises about 0.1 V from 27 to 85 C |
 
-Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.05 kOhm, so the filter sees R/k = 4.1 kOhm in the transfer above and w0, Q and every node voltage are those of 4.1 kOhm with whole copies. The noise of R2 to R4 and of the output stage then reaches the outputs at half the power. The X loop is compensated by cap_cmim capacitors with an rppd zero on the two driver nodes gn and gp, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. Each conveyor draws 0.42 to 0.78 mA over the corners. Values that changed from the plan are recorded in doc/failures.rst:
+Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.05 kOhm, so the filter sees R/k = 4.1 kOhm in the transfer above and w0, Q and every node voltage are those of 4.1 kOhm with whole copies. The noise of R2 to R4 and of the output stage then reaches the outputs at half the power. The X loop is compensated by cap_cmim capacitors with an rppd zero on the two driver nodes gn and gp, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. U1's zero resistor is shorter, which lowers its loop gain above the zero, where the return through C1 to its own Y2 had lifted its crossing, and leaves the loop near the corner as it is. Each conveyor draws 0.42 to 0.78 mA over the corners. Values that changed from the plan are recorded in doc/failures.rst:
 
 | item | planned | built | reason |
 |---|---|---|---|
@@ -135,8 +136,9 @@ Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.0
 | C1, C2 | 3.0 pF each | 0.56 pF, 3.91 pF | passive f0 26 MHz and Q 0.38, set against the conveyors' excess phase on the drawn core |
 | VAG | 1.2 V | 0.23 vdd plus a share of the bias current (1.16 to 1.59 V) | rises with temperature, so the NMOS output half has room when hot and the PMOS pairs when cold |
 | U1 input stage | as U2 and U3 | 1.5 times the current, from its own bias port | the input range that settles the filter after an overload |
+| U1 zero resistor | as U2 and U3 | 14 um against 21 um, a cell of its own (dvcc_summer) | U1's X-loop margin in the filter |
 
-The stability testbench builds the filter from the same cells as kaglif_core with a break source between each drive pin and its sense pin (x and xs of each conveyor, out and sense of vag_buffer), because the product netlist joins them at the resistor.
+The stability testbench builds the filter from the same cells as kaglif_core with a break source between each drive pin and its sense pin (x and xs of each conveyor, out and sense of vag_buffer) and a current source into each sense pin, because the product netlist joins them at the resistor.
 
 ## Testbenches
 
@@ -149,7 +151,7 @@ Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean curre
 | bias_step | shift_pct, for bias scales of 0.8 and 1.2 |
 | noise | inoise_na from .noise, and the share of each cell (noise_<cell>_na, tools/noise_rank.tcl) from the noise components, which add up to the total |
 | thd | thd_dbc of a 100 uA peak 2 MHz tone, from the record measured by tools/thd.tcl |
-| stability | pm and unity-gain frequency of each loop, the smallest margin over every 0 dB crossing from 1 kHz to 5 GHz |
+| stability | pm and unity-gain frequency of each loop from its return ratio by double injection (a voltage run and a current run at the break), the smallest margin over every 0 dB crossing from 1 kHz to 5 GHz |
 | startup | settle_us for supply ramps of 1 us and 100 us from a discharged circuit, against an operating point checked against its design window (VAG within 5 % of vref, vref 0.35 to 0.5 vdd), with first-order gear because the second-order step collapsed once on the drawn core |
 | power | power_mw, idle, averaged over a transient |
 | offset | ilp_offset_ua, 20 fixed-seed mismatch samples, its parts offset_u1_ua to offset_u3_ua, and each sample's LP corner (sample_corner_mhz) |
