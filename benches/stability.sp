@@ -1,6 +1,5 @@
 kaglif loop gains of the three x ports and the analog-ground buffer, in the filter
 .include fixture.sp
-.param loop=1 injection=1
 
 vdd vdd 0 {vdd}
 
@@ -8,17 +7,17 @@ vdd vdd 0 {vdd}
 * with those netlists by hand; only each sense pin is reached through a break source
 xbias vdd 0 ib1 ib2 ib3 ib4 it1 it2 it3 vref bias
 xbuffer vref vag vag_sense ib4 vdd 0 vag_buffer
-vbreak_vag vag vag_sense dc 0 ac {(loop==4)*(injection==1)}
-iinject_vag 0 vag_sense dc 0 ac {(loop==4)*(injection==2)}
+vbreak_vag vag vag_sense dc 0 ac 0
+iinject_vag 0 vag_sense dc 0 ac 0
 xu1 iin c1 vag x1 x1_sense c1 ihp 0 ib1 it1 vdd 0 dvcc_summer
 xu2 c1 vag vag x2 x2_sense c2 ibp 0 ib2 it2 vdd 0 dvcc
 xu3 c2 vag vag x3 x3_sense ilp 0 iin ib3 it3 vdd 0 dvcc
-vbreak_x1 x1 x1_sense dc 0 ac {(loop==1)*(injection==1)}
-iinject_x1 0 x1_sense dc 0 ac {(loop==1)*(injection==2)}
-vbreak_x2 x2 x2_sense dc 0 ac {(loop==2)*(injection==1)}
-iinject_x2 0 x2_sense dc 0 ac {(loop==2)*(injection==2)}
-vbreak_x3 x3 x3_sense dc 0 ac {(loop==3)*(injection==1)}
-iinject_x3 0 x3_sense dc 0 ac {(loop==3)*(injection==2)}
+vbreak_x1 x1 x1_sense dc 0 ac 0
+iinject_x1 0 x1_sense dc 0 ac 0
+vbreak_x2 x2 x2_sense dc 0 ac 0
+iinject_x2 0 x2_sense dc 0 ac 0
+vbreak_x3 x3 x3_sense dc 0 ac 0
+iinject_x3 0 x3_sense dc 0 ac 0
 xrc iin c1 c2 x1 x2 x3 vag 0 khn_rc
 
 * wire loads of wires.sp
@@ -42,31 +41,18 @@ cw_it3 it3 0 62f
 cw_vref vref 0 20f
 
 .control
-foreach index 1 2 3 4
-  alterparam loop = $index
-  if $index eq 1
-    set name = x1
-  end
-  if $index eq 2
-    set name = x2
-  end
-  if $index eq 3
-    set name = x3
-  end
-  if $index eq 4
-    set name = vag
-  end
+foreach name x1 x2 x3 vag
 
 * return ratio by middlebrook's double injection, because near the x loop's crossing the
 * x port's impedance is not small against the sense gates and a voltage run alone reads high
-  alterparam injection = 1
-  reset
+  alter vbreak_$name ac = 1
   ac dec 40 1k 5g
   let voltage_ratio = -v($name)/v({$name}_sense)
   set voltage_plot = $curplot
-  alterparam injection = 2
-  reset
+  alter vbreak_$name ac = 0
+  alter iinject_$name ac = 1
   ac dec 40 1k 5g
+  alter iinject_$name ac = 0
   let drive_current = i(vbreak_$name)
   let current_ratio = -drive_current/(drive_current + 1)
   let voltage_ratio = {$voltage_plot}.voltage_ratio

@@ -3,6 +3,8 @@ tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests stability]
+source [file join $root tools model_fit.tcl]
+namespace import model_fit::*
 
 # known loops: a transconductor into R1 and C1, a buffer, Rs and Cd on the drive side, and
 # Rl with Cl on the sense side, so the sense side loads the drive side near the crossing
@@ -14,12 +16,7 @@ set loops {
 }
 
 # the testbench's own control section, on the known loops in place of the filter
-proc read_bench {} {
-    set channel [open [file join $::root benches stability.sp]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+proc read_bench {} { read_text [file join $::root benches stability.sp] }
 
 proc control_section {text} {
     set first [string first ".control" $text]
@@ -29,64 +26,39 @@ proc control_section {text} {
 }
 
 proc known_deck {} {
-    set deck "known loops\n.param loop=1 injection=1\n"
-    set index 0
+    set deck "known loops\n"
     foreach {name values} $::loops {
-        incr index
         dict with values {}
         append deck "g$name n1_$name 0 ${name}_sense 0 $gm\n"
         append deck "r1$name n1_$name 0 $r1\nc1$name n1_$name 0 $c1\n"
         append deck "e$name n2_$name 0 n1_$name 0 1\nrs$name n2_$name $name $rs\ncd$name $name 0 $cd\n"
         append deck "rl$name ${name}_sense 0 $rl\ncl$name ${name}_sense 0 $cl\n"
-        append deck "vbreak_$name $name ${name}_sense dc 0 ac {(loop==$index)*(injection==1)}\n"
-        append deck "iinject_$name 0 ${name}_sense dc 0 ac {(loop==$index)*(injection==2)}\n"
+        append deck "vbreak_$name $name ${name}_sense dc 0 ac 0\n"
+        append deck "iinject_$name 0 ${name}_sense dc 0 ac 0\n"
     }
     append deck [control_section [read_bench]] "\n.end\n"
 }
 
 proc run_known {} {
-    file mkdir $::work
     set deck [file join $::work known.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [known_deck]
-    close $channel
-    set log [exec ngspice -b $deck 2>@1]
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    write_text $deck [known_deck]
+    exec ngspice -b $deck 2>@1
 }
 
-# complex numbers as {re im}
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
-    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
-}
-proc cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
-proc parallel_rc {r c w} { cdiv [list $r 0] [list 1 [expr {$w*$r*$c}]] }
+# complex numbers as {re im}, with the model fit's arithmetic
+proc parallel_rc {r c f} { div [list $r 0] [add {1 0} [scale [jw $f] [expr {$r*$c}]]] }
 
 # the true return ratio, and what a voltage injection alone reads (A + Zs/Zl)
 proc loop_gain {values f kind} {
     dict with values {}
-    set w [expr {2*acos(-1)*$f}]
-    set drive [cmul [list $gm 0] [parallel_rc $r1 $c1 $w]]
-    set drive [cdiv $drive [list 1 [expr {$w*$rs*$cd}]]]
-    set source [parallel_rc $rs $cd $w]
-    set load [parallel_rc $rl $cl $w]
+    set drive [mul [list $gm 0] [parallel_rc $r1 $c1 $f]]
+    set drive [div $drive [add {1 0} [scale [jw $f] [expr {$rs*$cd}]]]]
+    set source [parallel_rc $rs $cd $f]
+    set load [parallel_rc $rl $cl $f]
     if {$kind eq "true"} {
-        return [cmul $drive [cdiv $load [cadd $load $source]]]
+        return [mul $drive [div $load [add $load $source]]]
     }
-    cadd $drive [cdiv $source $load]
+    add $drive [div $source $load]
 }
 
 proc magnitude {z} { expr {hypot([lindex $z 0], [lindex $z 1])} }
@@ -99,14 +71,14 @@ proc margin {values kind} {
         if {[magnitude [loop_gain $values $middle $kind]] > 1} { set low $middle } else { set high $middle }
     }
     lassign [loop_gain $values $low $kind] re im
-    expr {180 - abs(atan2($im, $re)*180/acos(-1))}
+    expr {180 - abs(atan2($im, $re)*180/$model_fit::pi)}
 }
 
-set figures [run_known]
+set log [run_known]
 
 foreach {name values} $loops {
     tcltest::test margin_$name "the margin of loop $name is the true return ratio's" -body {
-        set error [expr {[dict get $figures pm_${name}_deg] - [margin $values true]}]
+        set error [expr {[figure $log pm_${name}_deg] - [margin $values true]}]
         expr {abs($error) < 0.1 ? "ok" : "off by $error deg"}
     } -result ok
 }
@@ -120,9 +92,9 @@ tcltest::test margins_unequal {the four known margins differ by over 3 deg pairw
     set margins {}
     foreach {name values} $loops { lappend margins [margin $values true] }
     set close 0
-    foreach a $margins {
-        foreach b $margins {
-            if {$a != $b && abs($a - $b) < 3} { incr close }
+    for {set i 0} {$i < [llength $margins]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $margins]} {incr j} {
+            if {abs([lindex $margins $i] - [lindex $margins $j]) < 3} { incr close }
         }
     }
     set close
