@@ -17,6 +17,7 @@ tcl-tests:
 	tclsh tests/model_fit.test
 	tclsh tests/crossings.test
 	tclsh tests/stability.test
+	tclsh tests/wire_loads.test
 
 # every configuration in signoff/, each run even when another fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -17,32 +17,8 @@ set band_high 60e6
 set nominal_gain 0.5
 set x_load 2050.0
 
-# ngspice start-up: the kit's compiled devices, found beside the corner libraries of
-# the header, and the conveyor model
-if {![regexp -line {^\.lib\s+(\S+)/models/cornerMOShv\.lib} [read_text $header] -> kit_ngspice]} {
-    error "$header names no cornerMOShv.lib"
-}
-set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-foreach device {mosvar psp103 psp103_nqs r3_cmc} {
-    append init "osdi $kit_ngspice/osdi/$device.osdi\n"
-}
-append init "osdi $osdi\n"
-write_text [file join $run_dir .spiceinit] $init
-
-# one deck in the run folder
-proc simulate {name deck} {
-    global run_dir
-    set path [file join $run_dir $name.sp]
-    write_text $path $deck
-    set log [file join $run_dir $name.log]
-    set here [pwd]
-    cd $run_dir
-    set failed [catch {exec ngspice -b $name.sp >& $log}]
-    cd $here
-    set text [read_text $log]
-    if {$failed} { error "ngspice failed on $path, see $log" }
-    return [check_log $path $text]
-}
+# ngspice start-up with the conveyor model
+write_text [file join $run_dir .spiceinit] [spiceinit $header $osdi]
 
 # one ac run for each drive, each source back at zero after it
 proc ac_run {source name vectors} {
@@ -119,7 +95,7 @@ wrdata headroom_in.dat i(vmx) i(vz1)
 .endc
 .end
 }]
-set log [simulate characterisation $characterisation]
+set log [simulate $run_dir characterisation $characterisation]
 set supply [figure $log supply_a]
 set ib_voltage [figure $log ib_v]
 set ib_current [figure $log ib_a]
@@ -266,7 +242,7 @@ wrdata lp.dat i(vmlp)
 set transistor_cells ".include [file join $root spice kaglif_core.sp]\n.include [file join $root spice kaglif.sp]"
 foreach variant {transistor model static} {
     set cells [expr {$variant eq "transistor" ? $transistor_cells : ".include kaglif_$variant.sp"}]
-    set log [simulate filter_$variant [string map [list @header $header @netlist $netlist @cells $cells \
+    set log [simulate $run_dir filter_$variant [string map [list @header $header @netlist $netlist @cells $cells \
         @benches [file join $root benches]] $filter]]
     set corner($variant) [figure $log f3db_mhz]
     file rename -force [file join $run_dir lp.dat] [file join $run_dir lp_$variant.dat]

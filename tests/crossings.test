@@ -76,4 +76,6 @@ tcltest::test selected-all {no pattern picks every run} -body {
     expr {[llength [crossings::selected {}]] == [llength $crossings::runs] / 6}
 } -result 1
 
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
+exit [expr {$failed > 0}]

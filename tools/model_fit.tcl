@@ -69,6 +69,34 @@ proc model_fit::check_log {name text} {
     return $text
 }
 
+# ngspice start-up for decks on the header that signoff writes: the kit's compiled
+# devices, found beside the corner libraries that the header names, and more osdi files
+proc model_fit::spiceinit {header args} {
+    if {![regexp -line {^\.lib\s+(\S+)/models/cornerMOShv\.lib} [read_text $header] -> kit_ngspice]} {
+        error "$header names no cornerMOShv.lib"
+    }
+    set init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    foreach device {mosvar psp103 psp103_nqs r3_cmc} {
+        append init "osdi $kit_ngspice/osdi/$device.osdi\n"
+    }
+    foreach osdi $args { append init "osdi $osdi\n" }
+    return $init
+}
+
+# one deck, written and run in a folder that holds the start-up file; returns the log
+proc model_fit::simulate {folder name deck} {
+    set path [file join $folder $name.sp]
+    write_text $path $deck
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp >& $log}]
+    cd $here
+    set text [read_text $log]
+    if {$failed} { error "ngspice failed on $path, see $log" }
+    return [check_log $path $text]
+}
+
 # the rows of an ngspice wrdata file, each of width numbers
 proc model_fit::read_rows {path width least} {
     if {![file readable $path]} { error "no simulation result $path" }
