@@ -5,7 +5,7 @@ CORNER ?= tt
 .PHONY: sim test tcl-tests signoff model
 
 # one bench at one corner, for design work
-sim: layout model
+sim: layout model schematics
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 tcl-tests:
@@ -21,7 +21,7 @@ tcl-tests:
 
 # every configuration in signoff/, each run even when another fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: layout model
+signoff: layout model schematics
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: tcl-tests rules signoff
@@ -41,14 +41,21 @@ layout:
 	mkdir -p build/gds
 	for cell in dvcc dvcc_summer khn_rc kaglif_core; do rm -f build/gds/$$cell.gds; LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kaglif_core.tcl < /dev/null > build/gds/$$cell.log 2>&1; test -s build/gds/$$cell.gds || { tail build/gds/$$cell.log; exit 1; }; done
 
+# the drawn cells' schematics with the wire loads of their extraction, for every run on the
+# schematic (signoff sim --schematic, the crossings)
+.PHONY: schematics
+schematics: layout
+	signoff extract signoff/kaglif_core.toml dvcc khn_rc
+	for cell in dvcc khn_rc; do tclsh tools/wire_loads.tcl $$cell spice/$$cell.sp build/extracted/$$cell.spice build/schematic/$$cell.sp || exit 1; done
+
 # crossings of the locked corners, outside sign-off
 .PHONY: crossings
-crossings:
+crossings: schematics
 	tclsh tools/crossings.tcl
 
 # the 1 dB full-scale limit against frequency, outside sign-off
 .PHONY: full-scale
-full-scale: layout
+full-scale: layout schematics
 	tclsh tools/full_scale.tcl
 
 # LU.b and the wide-metal spacing rules on the drawn core

@@ -1,8 +1,9 @@
 # a testbench deck on the cells' schematics, for rows that the specification names on the
 # schematic. signoff simulates the drawn cells extracted, so this command builds the deck
 # itself: the header that signoff writes (models, corner, temperature, supply), the drawn
-# cells' schematics from spice/, the other cells as signoff's netlist has them, and the
-# deck with its includes (fixture, wire loads between the cells)
+# cells' schematics with the wire loads of their extraction in signoff's netlist
+# (tools/wire_loads.tcl), the other cells as that netlist has them, and the deck with its
+# includes (fixture, wire loads between the cells)
 #
 #     tclsh benches/schematic.tcl DECK
 set root [pwd]
@@ -18,13 +19,19 @@ set run_dir $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist [read_text $env(SIGNOFF_NETLIST)]
 set source_deck [file join $root [lindex $argv 0]]
-set drawn {dvcc dvcc_summer khn_rc}
+# dvcc_summer is dvcc with a shorter zero resistor, so it takes dvcc's wire loads; its own
+# extraction differs from dvcc's by 2.3 fF on vss alone
+set drawn {dvcc khn_rc}
+set wrappers {dvcc_summer}
 set others {vag_buffer bias}
 
 # the deck's title line first, and its own includes by absolute path
 set lines [split [read_text $source_deck] \n]
 set deck "[lindex $lines 0]\n.include $header\n"
 foreach cell $drawn {
+    append deck [wired $cell [read_text [file join $root spice $cell.sp]] $netlist]
+}
+foreach cell $wrappers {
     append deck ".include [file join $root spice $cell.sp]\n"
 }
 foreach cell $others {

@@ -137,7 +137,7 @@ tcltest::test record-known {a build folder of known runs gives the document, wit
         [string match "*Every run printed all its figures.*" $text] \
         [string match "*above 200 uA peak: slow at 5 MHz.*" $text] \
         [string match "*slow at 5 MHz and 100 uA (2.5 uA apart*" $text] \
-        [string match "*dvcc and khn_rc are the netlists that Magic extracts*" $text] \
+        [string match "*dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts*" $text] \
         [string match "*signoff sim crossings/full_scale.toml full_scale --corner slow*" $text]
 } -result {1 1 1 1 1 1}
 

@@ -476,6 +476,12 @@ proc full_scale::corner_table {configuration} {
     list_table {16 16 32 18 18} {Corner Devices Passives Temperature Supply} $rows
 }
 
+proc full_scale::word_list {words} {
+    # a, b and c
+    if {[llength $words] < 2} { return [join $words] }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
 proc full_scale::netlist_sentence {configuration schematic} {
     # which cells ran extracted and which on their schematics
     set extracted {}
@@ -486,11 +492,11 @@ proc full_scale::netlist_sentence {configuration schematic} {
     }
     set words {}
     if {[llength $extracted]} {
-        lappend words "[join $extracted { and }] are the netlists that Magic extracts from their drawn cells\
+        lappend words "[word_list $extracted] are the netlists that Magic extracts from their drawn cells\
             (device junctions and wiring capacitance)"
     }
     if {[llength $schematic]} {
-        lappend words "[join $schematic { and }] are their schematics"
+        lappend words "[word_list $schematic] are their schematics"
     }
     return "The filter is simulated as spice/kaglif.sp, in which [join $words {, and }]."
 }
