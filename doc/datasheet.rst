@@ -85,7 +85,7 @@ Operating conditions
 Results
 -------
 
-The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (RUNNAME, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. Noise is from .noise.
+The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (RUNNAME, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. The specification names the schematic for the bias step, whose "schematic" row has every cell as its schematic with junction areas, and dvcc and khn_rc with the wire loads of their extraction (README, Layout). Noise is from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -121,6 +121,11 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - 30.4 dB (fast, -40 C, 3.6 V)
      - at least 20 dB
      - extracted
+   * - corner shift for a bias step of 20 % (3.3 V, 27 C)
+     - 2.62 %
+     - 2.62 %
+     - at most 3 %
+     - schematic
    * - corner shift for a bias step of 20 % (3.3 V, 27 C)
      - 2.51 %
      - 2.51 %

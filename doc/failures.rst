@@ -249,6 +249,9 @@ Start-up step collapse on the drawn core
 Bias fault of the model testbench
    The planted fault that draws the ib1 mirror at half width no longer moves x_port_pole to a failing value. With the folding sinks now split between ib and it, the starved conveyor's DC and AC copy gains disagree and the model testbench stops at every corner, so the row gives no value. The fault stays in the configuration and is listed in signoff/pending. A second fault, the it2 mirror at half width, moves the fitted X-port pole to 58.5 MHz at slow and 71.2 MHz at tt (`signoff sim signoff/kaglif.toml model --corner slow,tt,fast` on a copy with the patch applied) and is caught.
 
+Bias step judged on the extracted cells alone
+   The specification names the schematic for the corner's move under a bias step of plus and minus 20 %, but the sign-off ran the bias_step testbench on the extracted dvcc, dvcc_summer and khn_rc alone (2.51 %). On the schematics, with only the estimate of benches/wires.sp between the cells, the corner went from 18.744 to 18.146 and 17.731 MHz, a move of 3.30 % (row corner_bias_step_schematic, `signoff sim signoff/kaglif.toml bias_step_schematic --corner tt` on commit 6ca138f). The extracted netlist with the conveyors' wiring capacitors taken out gave 3.28 % (by hand), so the difference is the wiring inside the drawn cells, which the schematics did not carry. Estimates of that wiring, each with `signoff sim signoff/kaglif.toml bias_step --corner tt --schematic` on edited copies of the schematics: the eleven nets of the README's wiring table, each net's whole wiring to vss, 3.01 %; every net of dvcc that the extraction names, the same way, 2.11 %, and with khn_rc's nets 2.15 %; dvcc's port nets y1, y2, ref, zp1, zp2 and zn alone 2.72 %; every wiring capacitor of dvcc and khn_rc kept between the nets that it joins, with joints that the schematic lacks taken to vss, 2.62 %. The last selects no nets and moves no coupling to ground, and every run on the schematic now uses it (README, Layout). Most of the effect is the cells' own wiring on their port nets, which in the filter are C1, C2, VAG and the Z outputs. The row reads 2.62 % (18.638, 18.162 and 17.839 MHz, the same command on commit a2e8fde), and no circuit changed.
+
 Filter
 ------
 

@@ -31,7 +31,7 @@ The datasheet (doc/datasheet.rst) states every figure with its source, the limit
 
 ## Results
 
-Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (RUNNAME), in which dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
+Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (RUNNAME), in which dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The specification names the schematic for the bias step, so the own row corner_bias_step_schematic runs the same testbench on the schematics of every cell (benches/schematic.tcl), each drawn cell with the wire loads of its extraction (Layout). The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
 
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
@@ -41,6 +41,7 @@ Every figure in the first table comes from one run of `signoff run signoff/kagli
 | function_reject | 35.8 to 37.4 dB | 30.4 dB, fast, -40 C, 3.6 V | at least 20 dB | met |
 | corner | 17.6 to 17.7 MHz | 14.4 MHz (slow, 85 C, 3.6 V) to 22.2 MHz (fast, -40 C, 3.0 V) | 14 to 26 MHz | met |
 | corner_bias_step (3.3 V, 27 C) | 2.51 % | 2.51 % | at most 3 % | met |
+| corner_bias_step_schematic (own row, the schematic with wire loads, 3.3 V, 27 C) | 2.62 % | 2.62 % | at most 3 % | met |
 | gain (1 MHz) | -0.03 to -0.02 dB | -0.04 dB, slow, -40 C, 3.6 V | -0.5 to 0.5 dB | met |
 | noise (1 kHz to 20 MHz, .noise) | 40.6 to 51.7 nA rms | 56.1 nA rms, fast, 85 C, 3.6 V | at most 60 nA rms | met |
 | thd (100 uA peak, 2 MHz) | -48.5 to -46.5 dBc | -45.3 dBc, slow, -40 C, 3.6 V | at most -46 dBc | pending |
@@ -87,7 +88,7 @@ Wiring capacitance of the conveyor's high-impedance nets and X lines in the extr
 | net | single row | five rows |
 |---|---|---|
 | fold_n | 45.6 fF | 39.8 fF |
-| fold_p | 44.3 fF | 44.4 fF |
+| fold_p | 44.3 fF | 44.3 fF |
 | mirror | 29.1 fF | 25.7 fF |
 | gn | 40.7 fF | 34.1 fF |
 | gp | 53.0 fF | 36.4 fF |
@@ -97,6 +98,8 @@ Wiring capacitance of the conveyor's high-impedance nets and X lines in the extr
 | xs | 52.5 fF | 14.4 fF |
 
 Only x and xs are under the 20 fF aimed at. About two thirds of what remains on the fold nodes couples to the fingers' own source, tail and gate strips within the device rows, because every finger is drawn as a device of its own (doc/failures.rst, Conveyor wiring).
+
+Every run on the schematic gives dvcc and khn_rc the wire loads of their extraction (tools/wire_loads.tcl): each wiring capacitor of the extracted cell stays between the nets that it joins, and an end on a joint that the schematic lacks (inside a resistor or between fingers) goes to vss. The row's command testbench takes them from the extracted cells of the sign-off's own netlist, and `make schematics` writes the two schematics with them into build/schematic/ for `signoff sim --schematic` and the crossings. dvcc_summer wraps dvcc and takes its loads. Most of what they change in the filter is the cells' own wiring on their port nets (doc/failures.rst, Bias step judged on the extracted cells alone).
 
 ![kaglif_core](doc/layout.png)
 
@@ -109,7 +112,7 @@ Two commands do all the work on a machine that has the tools below:
     make sim                # the drawn filter at the typical corner (two-tone testbench)
     make test               # the Tcl tests, the layout rules, then the whole sign-off
 
-`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took CITIME minutes on 8 cores here on a clean clone of commit CICOMMIT, most of it in the transient testbenches on the extracted cells and the fault runs.
+`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make schematics` writes the drawn cells' schematics with their wire loads, for runs with --schematic. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took CITIME minutes on 8 cores here on a clean clone of commit CICOMMIT, most of it in the transient testbenches on the extracted cells and the fault runs.
 
 The project needs `signoff`, the sign-off command of this design environment, together with ngspice, OpenVAF, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
@@ -149,6 +152,7 @@ Each testbench in benches/ is a plain ngspice deck. The DAC is a zero-mean curre
 | tones | pass_db (2 MHz), reject_db (100 MHz), 50 uA per tone, over two whole 2 MHz periods after 1 us |
 | ac | gain_1mhz_db, f3db_mhz, peak_db, f0_mhz, bp_f0_db, hp_f0_db |
 | bias_step | shift_pct, for bias scales of 0.8 and 1.2 |
+| bias_step_schematic (benches/schematic.tcl, a command testbench) | shift_pct of the bias_step deck on the schematics, dvcc and khn_rc with the wire loads of their extraction |
 | noise | inoise_na from .noise, and the share of each cell (noise_<cell>_na, tools/noise_rank.tcl) from the noise components, which add up to the total |
 | thd | thd_dbc of a 100 uA peak 2 MHz tone, from the record measured by tools/thd.tcl |
 | stability | pm and unity-gain frequency of each loop from its return ratio by double injection (a voltage run and a current run at the break), the smallest margin over every 0 dB crossing from 1 kHz to 5 GHz |
