@@ -54,7 +54,7 @@ Pins
      - 3.0 to 3.6 V, 0 V
    * - iin
      - current in
-     - zero-mean signal current from the DAC, up to 100 uA peak
+     - zero-mean signal current from the DAC, up to 100 uA peak up to 5 MHz (see Limits)
    * - ilp
      - current out
      - LP output into the next stage's input
@@ -78,14 +78,14 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - signal
-     - up to 100 uA peak at iin, from a DAC of 200 kOhm and 0.3 pF
+     - up to 100 uA peak at iin up to 5 MHz (see Limits), from a DAC of 200 kOhm and 0.3 pF
    * - load at ilp, ibp, ihp
      - 1 kOhm and 0.5 pF to 1.2 V (the next stage's input)
 
 Results
 -------
 
-The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (RUNNAME, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. The specification names the schematic for the bias step, whose "schematic" row has every cell as its schematic with junction areas, and dvcc and khn_rc with the wire loads of their extraction (README, Layout). Noise is from .noise.
+The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs rppd and cap_cmim and fast devices with bcs ones. Rows with temperature and supply are run at -40 and 85 C with 3.0 and 3.6 V at each corner, and "worst" is the worst of those points. Every figure comes from the sign-off run of .ci/run (the CI run of commit 23d9f10, `signoff run signoff/kaglif.toml`, whose table is build/signoff/kaglif/spec/table.md) unless another run is named. In it dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance), and vag_buffer and bias are schematics with junction areas, so the source is "extracted" for the filter and "model" where the conveyor model stands in. The specification names the schematic for the bias step, whose "schematic" row has every cell as its schematic with junction areas, and dvcc and khn_rc with the wire loads of their extraction (README, Layout). Noise is from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +152,8 @@ The corners are the PDK's typical one (tt, 27 C, 3.3 V), slow devices with wcs r
      - at least 55 deg
      - extracted
    * - start-up, 1 us and 100 us supply ramps
-     - STARTTT
-     - STARTWORST
+     - 0.68 to 1.03 us
+     - 1.23 us (slow, -40 C, 3.0 V)
      - at most 10 us
      - extracted
    * - supply power, idle
@@ -194,13 +194,13 @@ Area
      - Area
      - Source
    * - dvcc, dvcc_summer
-     - 38,550 um^2 (226.9 um by 169.9 um)
+     - 38,560 um^2 (226.9 um by 169.9 um)
      - drawn
    * - khn_rc (with CVAG)
      - 46,190 um^2 (105.8 um by 436.7 um)
      - drawn
    * - kaglif_core (three conveyors and khn_rc, routed)
-     - 193,270 um^2 (370.8 um by 521.3 um)
+     - 192,160 um^2 (370.8 um by 518.3 um)
      - drawn
    * - bias
      - about 43,000 um^2
@@ -239,10 +239,10 @@ Output compliance
    On the first drawn core (records of doc/model.rst, not rerun for the second revision) the LP gain at 1 MHz stayed within 0.15 dB of its value at 1.2 V while the ilp pin lay between 0.4 and 2.8 V at tt on the extracted transistors, and fell by 0.8 dB at 0.2 V. Within 0.1 dB the model gave 0.4 to 2.8 V at tt, 0.4 to 2.6 V at slow (3.0 V) and 0.4 to 3.0 V at fast (3.6 V) (`make model-records`, doc/model.rst).
 
 Start-up
-   The bias and the filter settle within STARTWORSTTEXT after a supply ramp of 1 us or 100 us from a discharged circuit at every corner and combination. A planted fault that holds the start-up pull-up off must fail this row.
+   From a discharged circuit the bias and the analog ground come within 5 % of their final values at most 1.23 us after the end of a 1 us supply ramp (slow, -40 C, 3.0 V), and by the end of a 100 us ramp, at every corner and combination. A planted fault that holds the start-up pull-up off must fail this row.
 
 Offset
-   The LP output offset over 20 fixed-seed mismatch samples at tt, 3.3 V, 27 C has a sigma of 1.92 uA, within the stretch goal of 2 uA. OFFSETTEXT
+   The LP output offset over 20 fixed-seed mismatch samples at tt, 3.3 V, 27 C has a mean of -3.39 uA and a sigma of 1.92 uA, within the stretch goal of 2 uA. The offset testbench splits it into parts with sigmas of 1.13 uA (U1), 0.96 uA (U2) and 1.03 uA (U3) (README, Results).
 
 Overload
    After a 1 mA, 100 ns pulse into iin the drawn filter settles at every point (C2 swings by less than 0.001 mV from 3 to 4 us). Without the clamps on the conveyors' gn and gp it stays in a limit cycle at tt, -40 C, 3.6 V, which the planted clamp fault shows.

@@ -166,7 +166,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
      - C1 and C2 sat in separate groups, while Q follows their ratio.
      - minor
      - C1 and C2 are one common-centroid array of 13.6 um units with a ring of dummies.
-     - sample_corner_mhz of the offset testbench over its 20 mismatch samples (CORNERSIGMA)
+     - sample_corner_mhz of the offset testbench over its 20 mismatch samples: 17.31 to 17.87 MHz, a sigma of 0.18 MHz (the CI run of commit 23d9f10)
    * - R22
      - A voltage injection alone read pm_x1 56.3 deg where the return ratio gives 49.6 deg (fast, -40 C, 3.6 V).
      - serious

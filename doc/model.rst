@@ -38,7 +38,7 @@ The testbench then runs the filter's ac testbench three times with the same khn_
 Results
 -------
 
-The static model puts the corner 25 % low at every corner, which is the case that the design review foresaw (D2). On the first drawn core the fitted model was within 0.5 % at all three corners. On the second revision it is within 2.0 to 2.5 % (RUNNAME), most of it from U1's input stage, which the shared fit does not describe.
+The static model puts the corner 25 % low at every corner, which is the case that the design review foresaw (D2). On the first drawn core the fitted model was within 0.5 % at all three corners. On the second revision it is within 1.9 to 2.4 % (model_corner row of the CI run of commit 23d9f10), most of it from U1's input stage, which the shared fit does not describe.
 
 The fitted model's LP response lies on the transistors' up to about 60 MHz, peaking included (1.2 dB for the model and 1.3 dB for the transistors near 13 MHz at fast). Above 80 MHz it falls faster, because it lacks the coupling through U3's Z- cascodes that sets the transistors' LP floor (design review R9): -58 against -43 dB at 200 MHz at fast (model testbench, `signoff sim signoff/kaglif.toml model --corner fast`, lp_model.dat and lp_transistor.dat of its run folder).
 

@@ -24,14 +24,14 @@ The datasheet (doc/datasheet.rst) states every figure with its source, the limit
 | port | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V, 0 V |
-| iin | current in | zero-mean signal current from the DAC, up to 100 uA peak |
+| iin | current in | zero-mean signal current from the DAC, up to 100 uA peak up to 5 MHz (datasheet, Limits) |
 | ilp, ibp, ihp | current out | Z outputs into the next stage's input |
 | vag | out | analog ground, for monitoring only |
 | scale | parameter | bias current scale, nominal 1, for the bias-step testbench |
 
 ## Results
 
-Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (RUNNAME), in which dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The specification names the schematic for the bias step, so the own row corner_bias_step_schematic runs the same testbench on the schematics of every cell (benches/schematic.tcl), each drawn cell with the wire loads of its extraction (Layout). The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
+Every figure in the first table comes from one run of `signoff run signoff/kaglif.toml` (the CI run of commit 23d9f10), in which dvcc, dvcc_summer and khn_rc are the netlists that Magic extracts from the drawn core (device junctions and wiring capacitance) and vag_buffer and bias are their schematics with junction areas. The wiring between the cells carries the capacitance of the drawn core's own routes, and the routes to the buffer and the bias an estimate (benches/wires.sp). Because two cells have no layout yet, signoff labels each row "on the schematic". The specification names the schematic for the bias step, so the own row corner_bias_step_schematic runs the same testbench on the schematics of every cell (benches/schematic.tcl), each drawn cell with the wire loads of its extraction (Layout). The corners are the PDK's typical, slow (ss, rppd and cmim wcs) and fast (ff, bcs, bcs) ones, each at -40 and 85 C with 3.0 and 3.6 V where the row asks for it. Rows that are not met stand in signoff/pending with their best figure and the attempts made.
 
 | row | tt | worst, where | limit | status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure in the first table comes from one run of `signoff run signoff/kagli
 | pm_x2 | 66.5 to 67.5 deg | 64.9 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
 | pm_x3 | 60.9 to 64.1 deg | 59.5 deg, fast, 85 C, 3.0 V | at least 55 deg | met |
 | pm_vag | 76.2 to 76.5 deg | 75.5 deg, fast, 85 C, 3.6 V | at least 55 deg | met |
-| startup (1 us and 100 us ramps) | STARTTT | STARTWORST | at most 10 us | met |
+| startup (1 us and 100 us ramps) | 0.68 to 1.03 us | 1.23 us, slow, -40 C, 3.0 V | at most 10 us | met |
 | power (3.3 V, 27 C) | 7.49 mW | 7.49 mW | at most 9 mW | met |
 | offset_sigma (stretch, 20 samples, 3.3 V, 27 C) | 1.92 uA | 1.92 uA | at most 2 uA | met, gates nothing |
 | noise_stretch | 40.6 to 51.7 nA rms | 56.1 nA rms | at most 40 nA rms | missed, gates nothing |
@@ -63,15 +63,19 @@ The peaking row aims at Butterworth and holds 0.3 dB or less everywhere but at f
 
 At fast, 85 C, 3.6 V the noise testbench splits the 56.1 nA by cell from the noise components, which add up to the total: U1 27.8 nA, U2 28.6 nA, U3 35.6 nA, khn_rc 16.4 nA, bias 4.6 nA and vag_buffer 1.9 nA. The written budget of doc/failures.rst, taken from the components of the schematic at that point (56.5 nA), gives R1 10.1 nA and R2 to R4 together 12.6 nA. The device totals that ngspice prints for the kit's compiled devices overstate an rppd by 1.58 times in power, so they are not used.
 
-The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. It also prints each sample's LP corner, whose spread over the 20 samples is that of the C1 and C2 array and the conveyors: OFFSETPARTS
+The offset testbench splits the LP offset of each sample into three parts that add up to it: U1 and U2 set the DC levels of A and C1 and so the current in R1, and U3's part is what its Z+ output leaves over against its Z- output into A. It also prints each sample's LP corner, whose spread over the 20 samples is that of the C1 and C2 array and the conveyors. In the CI run of commit 23d9f10 the parts have sigmas of 1.13 uA (U1), 0.96 uA (U2) and 1.03 uA (U3), the whole 1.92 uA around a mean of -3.39 uA, and the corner lies between 17.31 and 17.87 MHz with a sigma of 0.18 MHz (1.0 %).
 
 Full scale is held up to 5 MHz and not at 10 MHz. On the extracted cells the largest tone within 1 dB of the small-signal response is above 200 uA peak from 1 to 5 MHz at tt, slow and fast, and 81 uA at 10 MHz, 62 uA at 15 MHz and 58 uA at 20 MHz at the worst corner, slow (`make full-scale` on commit f00e224, doc/full_scale.rst), against 58, 62 and 53 uA before the second revision. The cause is the input range of U1, whose pairs carry the whole C1 swing and reach only 0.39 to 0.46 V on one side at -40 C (signoff/pending, u1_input_range). The crossings of devices, passives, temperature and supply, and the headroom of the output devices and the input pairs at the THD peak at the twelve points, are recorded in doc/crossings.rst and doc/crossings_headroom.rst.
 
 The conveyor alone (dvcc_block testbench, its bias taken from the bias block at the input-stage current of U2 and U3, inputs and analog ground at the bias block's vref, 2.05 kOhm and 20 fF at X) gives on the extracted cell:
 
-DVCCTABLE
+| corner | supply current | X-loop unity gain | phase margin | input noise at 1 MHz |
+|---|---|---|---|---|
+| tt | 484 to 684 uA | 102 to 137 MHz | 87.8 to 90.7 deg | 15.3 to 19.8 nV/rtHz |
+| slow | 424 to 599 uA | 81 to 108 MHz | 94.3 to 95.8 deg | 16.0 to 20.8 nV/rtHz |
+| fast | 560 to 791 uA | 125 to 174 MHz | 80.0 to 85.0 deg | 14.5 to 18.8 nV/rtHz |
 
-Each range covers -40 and 85 C at 3.0 and 3.6 V, from the dvcc_block runs of `signoff run signoff/kaglif_core.toml` (RUNNAME).
+Each range covers -40 and 85 C at 3.0 and 3.6 V, from the dvcc_block runs of `signoff run signoff/kaglif_core.toml` (the CI run of commit 23d9f10). The phase margin is read by a voltage injection alone, which at fast, -40 C, 3.6 V gives 80.0 deg where double injection at the same break gives 70.3 deg, so the method stays open in signoff/pending (conveyor_loop_method).
 
 ## Layout
 
@@ -79,9 +83,9 @@ layout/kaglif_core.tcl holds the drawing procedures and builds dvcc, dvcc_summer
 
 | cell | size | area |
 |---|---|---|
-| dvcc, dvcc_summer | 226.9 um by 169.9 um | 38,550 um^2 |
+| dvcc, dvcc_summer | 226.9 um by 169.9 um | 38,560 um^2 |
 | khn_rc | 105.8 um by 436.7 um | 46,190 um^2 |
-| kaglif_core | 370.8 um by 521.3 um | 193,270 um^2 |
+| kaglif_core | 370.8 um by 518.3 um | 192,160 um^2 |
 
 Wiring capacitance of the conveyor's high-impedance nets and X lines in the extracted cell (build/extracted/dvcc.spice of `signoff extract signoff/kaglif_core.toml dvcc`, every capacitor on the net, coupling included), against the single-row conveyor that came before:
 
@@ -112,7 +116,7 @@ Two commands do all the work on a machine that has the tools below:
     make sim                # the drawn filter at the typical corner (two-tone testbench)
     make test               # the Tcl tests, the layout rules, then the whole sign-off
 
-`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make schematics` writes the drawn cells' schematics with their wire loads, for runs with --schematic. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took CITIME minutes on 8 cores here on a clean clone of commit CICOMMIT, most of it in the transient testbenches on the extracted cells and the fault runs.
+`make sim BENCH=ac CORNER=slow` runs any one testbench at one corner. Both build the layout first (`make layout`, into build/gds/) and the conveyor model (`make model`, OpenVAF into build/model/). `make plots` reruns the datasheet's plots, `make model-records` the THD and output-level records of doc/model.rst, and `make full-scale` the full-scale record of doc/full_scale.rst, none of which is part of sign-off. `make schematics` writes the drawn cells' schematics with their wire loads, for runs with --schematic. `make rules` runs the project's own layout rules on the built core, and `make crossings` reruns the record of doc/crossings.rst, which is no part of sign-off. `make test` is what `.ci/run` calls, after it has checked the tools and installed what is missing from Debian's packages. The whole `.ci/run` took 42 minutes on 8 cores here on a clean clone of commit 23d9f10, most of it in the transient testbenches on the extracted cells and the fault runs.
 
 The project needs `signoff`, the sign-off command of this design environment, together with ngspice, OpenVAF, Magic, KLayout, Netgen, tclsh (with tcltest) and the IHP SG13G2 PDK under $PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is where the design stands now.
 
@@ -130,7 +134,7 @@ The loop uses three conveyors of one design (U1 summer and HP, U2 BP integrator,
 | vag_buffer | spice/vag_buffer.sp | single-stage class-AB transconductor, output pole dominant on CVAG, 600 uA peak |
 | bias | spice/bias.sp | constant-gm beta multiplier on rppd with start-up, four 20 uA outputs (ib1 to ib4), input-stage currents it1 (30 uA) and it2, it3 (20 uA), and vref = 0.23 vdd plus a copy of the core current into the divider, which rises about 0.1 V from 27 to 85 C |
 
-Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.05 kOhm, so the filter sees R/k = 4.1 kOhm in the transfer above and w0, Q and every node voltage are those of 4.1 kOhm with whole copies. The noise of R2 to R4 and of the output stage then reaches the outputs at half the power. The X loop is compensated by cap_cmim capacitors with an rppd zero on the two driver nodes gn and gp, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. U1's zero resistor is shorter, which lowers its loop gain above the zero, where the return through C1 to its own Y2 had lifted its crossing, and leaves the loop near the corner as it is. Each conveyor draws 0.42 to 0.78 mA over the corners. Values that changed from the plan are recorded in doc/failures.rst:
+Each Z copy carries half the X current (k = 0.5), and R2 to R4 are halved to 2.05 kOhm, so the filter sees R/k = 4.1 kOhm in the transfer above and w0, Q and every node voltage are those of 4.1 kOhm with whole copies. The noise of R2 to R4 and of the output stage then reaches the outputs at half the power. The X loop is compensated by cap_cmim capacitors with an rppd zero on the two driver nodes gn and gp, against transconductances that the constant-gm bias ties to rppd, so the loop bandwidth follows the passives over corners. U1's zero resistor is shorter, which lowers its loop gain above the zero, where the return through C1 to its own Y2 had lifted its crossing, and leaves the loop near the corner as it is. U2 and U3 each draw 0.42 to 0.79 mA over the corners (dvcc_block). Values that changed from the plan are recorded in doc/failures.rst:
 
 | item | planned | built | reason |
 |---|---|---|---|
