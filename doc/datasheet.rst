@@ -239,7 +239,7 @@ Output compliance
    On the first drawn core (records of doc/model.rst, not rerun for the second revision) the LP gain at 1 MHz stayed within 0.15 dB of its value at 1.2 V while the ilp pin lay between 0.4 and 2.8 V at tt on the extracted transistors, and fell by 0.8 dB at 0.2 V. Within 0.1 dB the model gave 0.4 to 2.8 V at tt, 0.4 to 2.6 V at slow (3.0 V) and 0.4 to 3.0 V at fast (3.6 V) (`make model-records`, doc/model.rst).
 
 Start-up
-   From a discharged circuit the bias and the analog ground come within 5 % of their final values at most 1.23 us after the end of a 1 us supply ramp (slow, -40 C, 3.0 V), and by the end of a 100 us ramp, at every corner and combination. A planted fault that holds the start-up pull-up off must fail this row.
+   From a discharged circuit the bias and the analog ground come within 5 % of their final values at most 1.23 us after the end of a 1 us supply ramp (slow, -40 C, 3.0 V), and by the end of a 100 us ramp, at every corner and combination. The DAC's and the loads' 1.2 V references of the testbench stand from the start, so on the 100 us ramp VAG rises towards 1.2 V before the supply does. A planted fault that holds the start-up pull-up off must fail this row.
 
 Offset
    The LP output offset over 20 fixed-seed mismatch samples at tt, 3.3 V, 27 C has a mean of -3.39 uA and a sigma of 1.92 uA, within the stretch goal of 2 uA. The offset testbench splits it into parts with sigmas of 1.13 uA (U1), 0.96 uA (U2) and 1.03 uA (U3) (README, Results).

@@ -173,9 +173,9 @@ The plan was reviewed once before design work, by reviewers who had no part in i
      - Double injection. U1 (dvcc_summer) takes a 14 um zero resistor: 59.1 deg worst.
      - pm_x1 row, tests/stability.test
    * - R23
-     - The bias step ran on the extracted cells alone. On the schematic, which the row names, the corner moved 3.30 %.
+     - The bias step ran on the extracted cells alone. On the schematic, which the row names, the corner moved 3.30 % (commit 6ca138f).
      - minor
-     - Schematics carry their drawn cells' extracted wiring: 2.62 %.
+     - Schematics carry their drawn cells' extracted wiring: 2.62 % (the CI run of commit 23d9f10).
      - corner_bias_step_schematic row
    * - P1
      - Cutting the lag lowers the slow end of the corner, and a passive Q near 0.707 pushes the fast end past 26 MHz.
